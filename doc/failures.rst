@@ -1,0 +1,4 @@
+Design failures
+===============
+
+No design failure has been met yet.
