@@ -3,21 +3,24 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: test unit signoff sim-tt clean
+.PHONY: help test unit signoff sim-tt clean
 
-test: unit signoff
+help: ## List the targets
+	@grep -E '^[a-z-]+:.*## ' Makefile | sed 's/:.*## /\t/'
 
-unit:
+test: unit signoff ## Run the Python tests, then signoff on every configuration
+
+unit: ## Run the Python tests
 	python3 -m pytest -q tests
 
-signoff:
+signoff: ## Run signoff on every configuration in signoff/
 	@for config in $(RUNS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-sim-tt:
+sim-tt: ## Run the whole modulator at the typical corner
 	signoff sim signoff/fortrim.toml modulator_dc --corner tt
 
-clean:
+clean: ## Remove the build folder
 	rm -rf build

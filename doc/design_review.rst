@@ -81,3 +81,28 @@ The plan was reviewed before design work against the specification, by hand calc
      - minor
      - The segment between vtrp and vtrn is two rhigh units of 13.8 µm², 27.6 µm² in all
      - cells/refdiv.spice
+   * - R15
+     - The trimmed offset and the phase margins were judged on schematics only, while 1 fF of stray from the t5 bottom-plate net to a Cs1 right plate adds about 1 mV to the t5 step
+     - serious
+     - The three trimmed-offset rows sit in the int1 configuration and both phase-margin rows in the ota configuration, on the extracted netlists, and the layout must route the trim bottom-plate nets away from the Cs1 right-plate nodes
+     - offset_trimmed, offset_trimmed_temp, offset_trimmed_supply on int1 and ota_phase_margin, ota_cm_phase_margin on ota, extracted (layout not drawn yet)
+   * - R16
+     - A 1 ms ramp drives 1.2 nA of displacement current into a 1 pF core and starts it without help, and a capacitor-timed start-up stays off after a brown-out
+     - serious
+     - The start-up senses the dead state at DC and holds no capacitor, and bias_start ramps over 1 µs, 1 ms and 1 s and restarts from a 1 ms brown-out at 0.3 V
+     - bias_startup and bias_restart at every corner and ramp
+   * - R17
+     - A dead boost or one that leaks at rest passes settling, current and offset, because the unboosted weak-inversion pair needs about 7 µs at the slow corner
+     - moderate
+     - int1_step reads the OTA1 tail current at rest, at its peak in the kicked phase and at the end of that phase
+     - tail_boost and tail_return at every corner, with int1_settling and supply_current
+   * - R18
+     - A resting tail taken from the running loop already holds any standing boost, so a replica 20 % short leaves the OTAs 23 % over design with every row passing
+     - moderate
+     - int1_step holds the clock in phase 1 for 200 µs before the first edge and takes the resting tail there, against 6 times the ib1 of the same run
+     - tail_rest_ratio at every corner
+   * - R19
+     - A leak-driven start-up sized at typical grows about 27 times at the fast corner and keeps injecting into the core while ib1 still reads over 5 nA
+     - moderate
+     - bias_start prints the start-up's own current over ib1 and ib1 against the core alone started by .ic
+     - startup_share and ib1_error at every corner

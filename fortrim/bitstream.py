@@ -9,21 +9,27 @@ class BitstreamError(ValueError):
     pass
 
 
-def read_bits(path):
-    # read one sample a line, as written by the bench: time and voltage of y
-    values = []
+def read_columns(path):
+    # read time and value pairs, one a line, as ngspice's wrdata writes them
+    rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
             try:
-                values.append(float(fields[-1]))
+                row = [float(field) for field in fields]
             except ValueError:
                 raise BitstreamError(f"{path}:{number}: not a number: {line.strip()!r}")
-    if not values:
+            if len(row) != 2 or not np.isfinite(row).all():
+                raise BitstreamError(f"{path}:{number}: not a time and a value: {line.strip()!r}")
+            rows.append(row)
+    if not rows:
         raise BitstreamError(f"{path}: no samples")
-    return np.asarray(values)
+    table = np.asarray(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise BitstreamError(f"{path}: time runs backwards")
+    return table[:, 0], table[:, 1]
 
 
 def to_bits(voltages, vdd):

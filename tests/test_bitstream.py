@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fortrim.bitstream import BitstreamError, mean_error_pct, read_bits, to_bits
+from fortrim.bitstream import BitstreamError, mean_error_pct, read_columns, to_bits
 
 
 def half_scale_bits():
@@ -38,12 +38,45 @@ def test_unresolved_level_fails():
 
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
-        read_bits(tmp_path / "none.txt")
+        read_columns(tmp_path / "none.txt")
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("1e-6 1.2\n2e-6 nan?\n")
     with pytest.raises(BitstreamError):
-        read_bits(garbled)
+        read_columns(garbled)
     empty = tmp_path / "empty.txt"
     empty.write_text("\n")
     with pytest.raises(BitstreamError):
-        read_bits(empty)
+        read_columns(empty)
+
+
+def square_waveform(pattern, vdd=1.2, cycles=320):
+    # y changes just after each rising clock edge and holds for the period
+    from fortrim.modulator_dc import CLOCK_PERIOD_S, CLOCK_START_S
+
+    time, voltage = [0.0], [0.0]
+    for cycle in range(cycles):
+        level = vdd * pattern[cycle % len(pattern)]
+        edge = CLOCK_START_S + cycle * CLOCK_PERIOD_S
+        time += [edge + 1e-7, edge + 2e-7]
+        voltage += [voltage[-1], level]
+    time.append(CLOCK_START_S + cycles * CLOCK_PERIOD_S)
+    voltage.append(voltage[-1])
+    return np.asarray(time), np.asarray(voltage)
+
+
+def test_waveform_sampling_known_answer():
+    from fortrim.modulator_dc import bits_from_waveform
+
+    time, voltage = square_waveform([1, 1, 1, 0])
+    bits = bits_from_waveform(time, voltage, 1.2)
+    assert mean_error_pct(bits, 0.5) == pytest.approx(0.0)
+    time, voltage = square_waveform([1, 0])
+    assert mean_error_pct(bits_from_waveform(time, voltage, 1.2), 0.5) == pytest.approx(50.0)
+
+
+def test_short_waveform_fails():
+    from fortrim.modulator_dc import bits_from_waveform
+
+    time, voltage = square_waveform([1, 1, 1, 0], cycles=300)
+    with pytest.raises(BitstreamError):
+        bits_from_waveform(time, voltage, 1.2)

@@ -1,0 +1,99 @@
+* OTA loop gain with its integrator load
+.param stage=1 phase=2
+
+* Integrator load for this stage and phase
+
+* Supplies and references
+Vdd vdd 0 {vdd}
+Vota vdd vddota 0
+Vcmi vcmi 0 0.45
+Vocm vocm 0 0.6 AC 0
+
+* Bias cell, one output to the OTA and the other to its own diode
+Xbias vdd 0 ib1 ib2 bias
+R1ota ib1 ib {stage==1 ? 1 : 1e15}
+R1own ib1 ib1d {stage==1 ? 1e15 : 1}
+R2ota ib2 ib {stage==2 ? 1 : 1e15}
+R2own ib2 ib2d {stage==2 ? 1e15 : 1}
+XMD1 ib1d ib1d 0 0 sg13_lv_nmos w=1.2u l=10u ng=1
+XMD2 ib2d ib2d 0 0 sg13_lv_nmos w=1.2u l=10u ng=1
+
+Xdut vddota 0 inp inn outp outn vocm ib ota
+
+* Input common mode through a large resistor, a DC path only
+Rcmp inp vcmi 1e10
+Rcmn inn vcmi 1e10
+
+* Loop break at the outputs, OTA side outp and outn
+Vbp fbp outp DC 0 AC 0
+Vbn fbn outn DC 0 AC 0
+Ibp 0 fbp DC 0 AC 0
+Ibn 0 fbn DC 0 AC 0
+
+* Feedback, summing node and output loads
+* Capacitor sides in um for cap_cmim at 1.5 fF/um2 plus perimeter
+XCfp fbp inn cap_cmim w={stage==1 ? 23.04u : 16.28u} l={stage==1 ? 23.04u : 16.28u}
+XCfn fbn inp cap_cmim w={stage==1 ? 23.04u : 16.28u} l={stage==1 ? 23.04u : 16.28u}
+XCsp inn 0 cap_cmim w={phase==2 ? (stage==1 ? 12.03u : 14.09u) : (stage==1 ? 3.51u : 1.16u)} l={phase==2 ? (stage==1 ? 12.03u : 14.09u) : (stage==1 ? 3.51u : 1.16u)}
+XCsn inp 0 cap_cmim w={phase==2 ? (stage==1 ? 12.03u : 14.09u) : (stage==1 ? 3.51u : 1.16u)} l={phase==2 ? (stage==1 ? 12.03u : 14.09u) : (stage==1 ? 3.51u : 1.16u)}
+XWsp inn 0 cparasitic c={stage==1 ? 5f : 8f}
+XWsn inp 0 cparasitic c={stage==1 ? 5f : 8f}
+XClp fbp 0 cap_cmim w={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u} l={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u}
+XCln fbn 0 cap_cmim w={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u} l={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u}
+XWlp fbp 0 cparasitic c={stage==1 ? (phase==1 ? 15f : 50f) : 30f}
+XWln fbn 0 cparasitic c={stage==1 ? (phase==1 ? 15f : 50f) : 30f}
+
+.control
+op
+let itotal_na = i(vota)*1e9
+let vocm_err_mv = ((v(outp)+v(outn))/2 - v(vocm))*1000
+echo "itotal_na = $&itotal_na"
+echo "vocm_err_mv = $&vocm_err_mv"
+
+* Differential voltage injection
+alter vbp acmag=1
+alter vbn acmag=1
+alter vbn acphase=180
+ac dec 20 1 100meg
+let gain_lf = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+let gain_db = gain_lf[0]
+echo "gain_db = $&gain_db"
+let tv = -(v(outp)-v(outn))/(v(fbp)-v(fbn))
+
+* Differential current injection
+alter vbp acmag=0
+alter vbn acmag=0
+alter ibp acmag=1
+alter ibn acmag=1
+alter ibn acphase=180
+ac dec 20 1 100meg
+let iy = i(vbp) - i(vbn)
+let ti = iy/(2 - iy)
+let tv = ac1.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=1
+meas ac phc find tph at=fc
+let pm_deg = 180 + phc
+echo "pm_deg = $&pm_deg"
+let crossover_khz = fc/1000
+echo "crossover_khz = $&crossover_khz"
+
+* Common-mode injection at the reference
+alter ibp acmag=0
+alter ibn acmag=0
+alter vocm acmag=1
+ac dec 20 1 100meg
+let h = (v(outp) + v(outn))/2/v(vocm)
+let tcm = h/(1 - h)
+let tcmdb = db(tcm)
+let tcmph = 180/pi*cph(tcm)
+meas ac fcm when tcmdb=0 fall=1
+meas ac phcm find tcmph at=fcm
+let cm_pm_deg = 180 + phcm
+echo "cm_pm_deg = $&cm_pm_deg"
+let cm_crossover_khz = fcm/1000
+echo "cm_crossover_khz = $&cm_crossover_khz"
+.endc
+.end

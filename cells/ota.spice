@@ -1,0 +1,107 @@
+* Adaptive-bias folded-cascode OTA
+.subckt ota vdd vss inp inn outp outn vocm ib
+
+* Reference and PMOS bias
+XMNREF ib ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNPB pbmid ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNPK pbias cascn pbmid vss sg13_lv_nmos w=1u l=1u ng=1  ; cascode holds the ib ratio at any supply
+XMPPB pbias pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; PMOS unit of 1 ib
+
+* NMOS cascode gate
+XMPCN cascn pbias vdd vdd sg13_lv_pmos w=0.6u l=10u ng=1  ; 0.3 ib
+XMNCA cascn cascn cnmid vss sg13_lv_nmos w=0.2u l=2u ng=1
+XMNCB cnmid cnmid vss vss sg13_lv_nmos w=0.15u l=30u ng=1  ; low density, sets the folding nodes near 0.2 V
+
+* PMOS cascode gate
+XMNCP cascp ib vss vss sg13_lv_nmos w=0.36u l=10u ng=1  ; 0.3 ib
+XMPCB cpmid cpmid vdd vdd sg13_lv_pmos w=4u l=1u ng=1  ; deep weak inversion, sets the load Vsd
+XMPCA cascp cascp cpmid vdd sg13_lv_pmos w=0.4u l=2u ng=1
+
+* Tail
+XMPT tail pbias vdd vdd sg13_lv_pmos w=10u l=10u ng=5  ; 5 ib, the standing boost adds 1 ib
+XMPTB tail boost vdd vdd sg13_lv_pmos w=12u l=1u ng=6  ; six boost units
+
+* Input pair
+XMP1 foldn inp tail vdd sg13_lv_pmos w=4u l=5u ng=1  ; 20 um2 for offset
+XMP2 foldp inn tail vdd sg13_lv_pmos w=4u l=5u ng=1
+
+* Folding sinks
+XMNSP foldp ib vss vss sg13_lv_nmos w=6u l=10u ng=5  ; 5 ib, 60 um2 for offset
+XMNSN foldn ib vss vss sg13_lv_nmos w=6u l=10u ng=5
+XMNBP foldp boostn vss vss sg13_lv_nmos w=3u l=4u ng=6  ; six boost units, low density against leakage at ff
+XMNBN foldn boostn vss vss sg13_lv_nmos w=3u l=4u ng=6
+
+* NMOS cascodes
+XMNKP outp cascn foldp vss sg13_lv_nmos w=6u l=2u ng=1  ; three times the bias density lifts the folding nodes
+XMNKN outn cascn foldn vss sg13_lv_nmos w=6u l=2u ng=1
+
+* PMOS cascodes
+XMPKP outp cascp loadp vdd sg13_lv_pmos w=2u l=2u ng=1
+XMPKN outn cascp loadn vdd sg13_lv_pmos w=2u l=2u ng=1
+
+* PMOS loads
+XMPLP loadp pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib fixed share
+XMPLN loadn pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPMP loadp cmref vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; 1.5 ib under common-mode control
+XMPMN loadn cmref vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+XMPBP loadp boost vdd vdd sg13_lv_pmos w=6u l=1u ng=3  ; three boost units
+XMPBN loadn boost vdd vdd sg13_lv_pmos w=6u l=1u ng=3
+
+* Common-mode sense
+XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=0.9u l=10u ng=1  ; 0.75 ib
+XMNS1 vdd outp cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
+XMNS2 cmref vocm cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
+XMNT2 cmtail2 ib vss vss sg13_lv_nmos w=0.9u l=10u ng=1
+XMNS3 vdd outn cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
+XMNS4 cmref vocm cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
+XMPCM cmref cmref vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+
+* Detector pairs
+XMPDT1 dtail1 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib
+XMPDA1 vss inp dtail1 vdd sg13_lv_pmos w=4u l=1u ng=1  ; 4:1 sets a 47 mV dead zone
+XMPDA2 detect inn dtail1 vdd sg13_lv_pmos w=1u l=1u ng=1
+XMPDT2 dtail2 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPDB1 vss inn dtail2 vdd sg13_lv_pmos w=4u l=1u ng=1
+XMPDB2 detect inp dtail2 vdd sg13_lv_pmos w=1u l=1u ng=1
+
+* Replica of the resting detector current
+XMPRT1 rtail1 pbias vdd vdd sg13_lv_pmos w=1u l=10u ng=1  ; 0.5 ib
+XMPRA1 vss inp rtail1 vdd sg13_lv_pmos w=3u l=1u ng=1  ; 3:2 passes 0.4, as 4:1 passes 0.2 twice
+XMPRA2 replica inp rtail1 vdd sg13_lv_pmos w=2u l=1u ng=1
+XMPRT2 rtail2 pbias vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+XMPRB1 vss inn rtail2 vdd sg13_lv_pmos w=3u l=1u ng=1
+XMPRB2 replica inn rtail2 vdd sg13_lv_pmos w=2u l=1u ng=1
+
+* Subtract the replica from the detector
+XMNRD replica replica vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+XMNRM detect replica vss vss sg13_lv_nmos w=0.55u l=2u ng=1  ; takes 1.1 times the replica so no boost leaks at rest
+XMPDC excess vss detect detect sg13_lv_pmos w=1u l=1u ng=1  ; own well, opens only once the detector beats the replica
+XMNDD excess excess vss vss sg13_lv_nmos w=0.3u l=10u ng=1  ; small gate area for a fast turn-on
+XMNDM dmid excess vss vss sg13_lv_nmos w=1.5u l=5u ng=1  ; gain of 10 on the excess
+XMNDK boost cascn dmid vss sg13_lv_nmos w=1u l=1u ng=1
+
+* Boost mirror with its standing current
+XMNST stmid ib st3 vss sg13_lv_nmos w=0.6u l=10u ng=1  ; stack of four, 0.125 ib keeps the mirror awake
+XMNST3 st3 ib st2 vss sg13_lv_nmos w=0.6u l=10u ng=1
+XMNST2 st2 ib st1 vss sg13_lv_nmos w=0.6u l=10u ng=1
+XMNST1 st1 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1
+XMNSK boost cascn stmid vss sg13_lv_nmos w=1u l=1u ng=1
+XMPBD boost boost vdd vdd sg13_lv_pmos w=2u l=1u ng=1  ; two units
+XMPBX boostn boost vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+XMNBD boostn boostn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+
+* Wire loads
+Xw1 foldp vss cparasitic c=3f
+Xw2 foldn vss cparasitic c=3f
+Xw3 outp vss cparasitic c=5f
+Xw4 outn vss cparasitic c=5f
+Xw5 tail vss cparasitic c=3f
+Xw6 inp vss cparasitic c=3f
+Xw7 inn vss cparasitic c=3f
+Xw8 loadp vss cparasitic c=2f
+Xw9 loadn vss cparasitic c=2f
+Xw10 cmref vss cparasitic c=2f
+Xw11 boost vss cparasitic c=2f
+Xw12 boostn vss cparasitic c=2f
+Xw13 detect vss cparasitic c=1f
+.ends ota
