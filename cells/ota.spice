@@ -8,7 +8,9 @@ XMNPK pbias cascn pbmid vss sg13_lv_nmos w=1u l=1u ng=1  ; cascode holds the ib 
 XMPPB pbias pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; PMOS unit of 1 ib
 
 * NMOS cascode gate
-XMPCN cascn pbias vdd vdd sg13_lv_pmos w=0.6u l=10u ng=1  ; 0.3 ib
+* Take this current from the PMOS cascode reference, not from pbias. pbias is set
+* through a cascode gated by cascn, and that loop has a state with no current.
+XMPCN cascn cpmid vdd vdd sg13_lv_pmos w=4u l=1u ng=1  ; copy of XMPCB, 0.3 ib
 XMNCA cascn cascn cnmid vss sg13_lv_nmos w=0.2u l=2u ng=1
 XMNCB cnmid cnmid vss vss sg13_lv_nmos w=0.15u l=30u ng=1  ; low density, sets the folding nodes near 0.2 V
 
@@ -18,8 +20,8 @@ XMPCB cpmid cpmid vdd vdd sg13_lv_pmos w=4u l=1u ng=1  ; deep weak inversion, se
 XMPCA cascp cascp cpmid vdd sg13_lv_pmos w=0.4u l=2u ng=1
 
 * Tail
-XMPT tail pbias vdd vdd sg13_lv_pmos w=10u l=10u ng=5  ; 5 ib, the standing boost adds 1 ib
-XMPTB tail boost vdd vdd sg13_lv_pmos w=12u l=1u ng=6  ; six boost units
+XMPT tail pbias vdd vdd sg13_lv_pmos w=10u l=10u ng=5  ; 5 ib, the standing boost adds about 0.5 ib
+XMPTB tail boost vdd vdd sg13_lv_pmos w=3u l=0.5u ng=6  ; six boost units, short for a small boost node
 
 * Input pair
 XMP1 foldn inp tail vdd sg13_lv_pmos w=4u l=5u ng=1  ; 20 um2 for offset
@@ -28,8 +30,8 @@ XMP2 foldp inn tail vdd sg13_lv_pmos w=4u l=5u ng=1
 * Folding sinks
 XMNSP foldp ib vss vss sg13_lv_nmos w=6u l=10u ng=5  ; 5 ib, 60 um2 for offset
 XMNSN foldn ib vss vss sg13_lv_nmos w=6u l=10u ng=5
-XMNBP foldp boostn vss vss sg13_lv_nmos w=3u l=4u ng=6  ; six boost units, low density against leakage at ff
-XMNBN foldn boostn vss vss sg13_lv_nmos w=3u l=4u ng=6
+XMNBP foldp boostn vss vss sg13_lv_nmos w=3u l=2u ng=6  ; six boost units, half the tail boost plus the load boost
+XMNBN foldn boostn vss vss sg13_lv_nmos w=3u l=2u ng=6
 
 * NMOS cascodes
 XMNKP outp cascn foldp vss sg13_lv_nmos w=6u l=2u ng=1  ; three times the bias density lifts the folding nodes
@@ -44,8 +46,8 @@ XMPLP loadp pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib fixed share
 XMPLN loadn pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 XMPMP loadp cmref vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; 1.5 ib under common-mode control
 XMPMN loadn cmref vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-XMPBP loadp boost vdd vdd sg13_lv_pmos w=6u l=1u ng=3  ; three boost units
-XMPBN loadn boost vdd vdd sg13_lv_pmos w=6u l=1u ng=3
+XMPBP loadp boost vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3  ; three boost units
+XMPBN loadn boost vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3
 
 * Common-mode sense
 XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=0.9u l=10u ng=1  ; 0.75 ib
@@ -73,22 +75,29 @@ XMPRB1 vss inn rtail2 vdd sg13_lv_pmos w=3u l=1u ng=1
 XMPRB2 replica inn rtail2 vdd sg13_lv_pmos w=2u l=1u ng=1
 
 * Subtract the replica from the detector
-XMNRD replica replica vss vss sg13_lv_nmos w=0.5u l=2u ng=1
-XMNRM detect replica vss vss sg13_lv_nmos w=0.55u l=2u ng=1  ; takes 1.1 times the replica so no boost leaks at rest
-XMPDC excess vss detect detect sg13_lv_pmos w=1u l=1u ng=1  ; own well, opens only once the detector beats the replica
-XMNDD excess excess vss vss sg13_lv_nmos w=0.3u l=10u ng=1  ; small gate area for a fast turn-on
-XMNDM dmid excess vss vss sg13_lv_nmos w=1.5u l=5u ng=1  ; gain of 10 on the excess
+XMNRD replica replica vss vss sg13_lv_nmos w=0.5u l=14u ng=1  ; long so 0.4 ib stays well above the ff off current
+XMNRM detect replica vss vss sg13_lv_nmos w=0.6u l=14u ng=1  ; takes 1.2 times the replica, because narrow-width effects eat part of the ratio at ff
+XMPDC excess vss detect detect sg13_lv_pmos w=0.3u l=2u ng=1  ; own well, opens only once the detector beats the replica, long against leakage at ff
+
+* Excess mirror
+XMNDD4 excess excess dd3 vss sg13_lv_nmos w=0.15u l=3u ng=1  ; stack of four units against one output gives a gain of 4 on little gate area
+XMNDD3 dd3 excess dd2 vss sg13_lv_nmos w=0.15u l=3u ng=1
+XMNDD2 dd2 excess dd1 vss sg13_lv_nmos w=0.15u l=3u ng=1
+XMNDD1 dd1 excess vss vss sg13_lv_nmos w=0.15u l=3u ng=1
+XMNDM dmid excess vss vss sg13_lv_nmos w=0.15u l=3u ng=1  ; 3 um long holds its Vgs = 0 leakage near 2 nA at ff, longer slows the excess node
 XMNDK boost cascn dmid vss sg13_lv_nmos w=1u l=1u ng=1
 
-* Boost mirror with its standing current
-XMNST stmid ib st3 vss sg13_lv_nmos w=0.6u l=10u ng=1  ; stack of four, 0.125 ib keeps the mirror awake
-XMNST3 st3 ib st2 vss sg13_lv_nmos w=0.6u l=10u ng=1
-XMNST2 st2 ib st1 vss sg13_lv_nmos w=0.6u l=10u ng=1
-XMNST1 st1 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1
+* Boost mirror
+XMNST6 stmid ib st5 vss sg13_lv_nmos w=0.3u l=12u ng=1  ; stack of six, about 0.04 ib keeps the boost mirror awake
+XMNST5 st5 ib st4 vss sg13_lv_nmos w=0.3u l=12u ng=1
+XMNST4 st4 ib st3 vss sg13_lv_nmos w=0.3u l=12u ng=1
+XMNST3 st3 ib st2 vss sg13_lv_nmos w=0.3u l=12u ng=1
+XMNST2 st2 ib st1 vss sg13_lv_nmos w=0.3u l=12u ng=1
+XMNST1 st1 ib vss vss sg13_lv_nmos w=0.3u l=12u ng=1
 XMNSK boost cascn stmid vss sg13_lv_nmos w=1u l=1u ng=1
-XMPBD boost boost vdd vdd sg13_lv_pmos w=2u l=1u ng=1  ; two units
-XMPBX boostn boost vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XMNBD boostn boostn vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+XMPBD boost boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1  ; one unit, the tail takes six
+XMPBX boostn boost vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2  ; two units
+XMNBD boostn boostn vss vss sg13_lv_nmos w=1u l=2u ng=2  ; two units, the sinks take three times
 
 * Wire loads
 Xw1 foldp vss cparasitic c=3f
@@ -104,4 +113,5 @@ Xw10 cmref vss cparasitic c=2f
 Xw11 boost vss cparasitic c=2f
 Xw12 boostn vss cparasitic c=2f
 Xw13 detect vss cparasitic c=1f
+Xw14 excess vss cparasitic c=1f
 .ends ota

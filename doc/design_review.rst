@@ -19,28 +19,28 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R2
      - A 1.14 µm square cap_cmim breaks the 1.30 µm² area rule, and Magic clamps it to 2 µm
      - serious
-     - Cu is 1.14 µm by 1.15 µm, drawn with wmin and lmin of 1.14
+     - Cu is 1.14 µm by 1.15 µm (2.15 fF), and the layout paints the unit by hand, because Magic's generator leaves no MIM via in a cap this small
      - drc and lvs of int1, and the trim step taken from the block run (not built yet)
    * - R3
      - Phase margin was checked in phase 2 only, and OTA2 in phase 1 has about a quarter of its phase-2 load
      - serious
      - ota_ac measures both phases of both stages, differential and common mode
-     - ota_phase_margin and ota_cm_phase_margin at stage 1 and 2, phase 1 and 2 (not built yet)
+     - ota_phase_margin and ota_cm_phase_margin at stage 1 and 2, phase 1 and 2, in ota_ac on the schematic (extracted once the OTA is drawn)
    * - R4
      - The settling budget left out 130 fF of input-pair gate capacitance
      - serious
      - Cp of 130 fF in the budget, resting tail of 6 ib, trim coupled through Ca
-     - int1_settling at every corner and the crossing runs (not built yet)
+     - int1_settling at every corner in int1_step (the crossing runs are not made yet)
    * - R5
      - A trim array directly on the Cs1 right plate multiplies OTA offset and noise by 1.7
      - serious
      - The array couples through Ca of 20 fF, with node T reset in phase 1
-     - model_sndr, offset_untrimmed and the trimmed rows (not built yet)
+     - offset_untrimmed in int1_offset; model_sndr and the trimmed rows once the model and the trim search are built
    * - R6
      - The detector passes 0.39 of its tail at rest, the boost mirror takes 6 µs to turn on, and a boost of the tail alone starves the cascodes
      - moderate
      - Replica subtraction, a standing boost current, boost into tail, sinks and cascode loads together
-     - supply_current and the tail-current figures of int1_step (not built yet)
+     - supply_current, and the tail-current figures of int1_step with their rows tail_rest_ratio, tail_boost and tail_return
    * - R7
      - A 256-cycle mean moves in 0.78 % steps, so model and transistors can differ by 1.56 % on quantization alone
      - moderate
@@ -50,7 +50,7 @@ The plan was reviewed before design work against the specification, by hand calc
      - CI would take about 44 minutes
      - moderate
      - Offset benches fit the drift over 16 cycles, and the modulator holds its step near 100 ns between edges
-     - CI run time, recorded beside the results table (not built yet)
+     - the CPU times recorded beside the results table in README.md
    * - R9
      - The taps of a 400 kOhm string reach 133 kOhm at the slow corner
      - minor
@@ -60,12 +60,12 @@ The plan was reviewed before design work against the specification, by hand calc
      - Non-overlap and delayed-phase lag were separate minimums
      - minor
      - The non-overlap loop closes through p1d and p2d
-     - clock generator bench (not built yet)
+     - clock_nonoverlap and clock_lag in clockgen_tran at every corner
    * - R11
      - bias_startup did not say which current it reads
      - minor
      - It reads the current that bias sources into ib1
-     - bias_startup (not built yet)
+     - bias_startup and bias_restart in bias_start, which read the current into ib1
    * - R12
      - The output top is 0.81 V, and OTA2 clips at -1 dBFS
      - minor
@@ -75,7 +75,7 @@ The plan was reviewed before design work against the specification, by hand calc
      - PMOS common-mode sensing leaves under 0.1 V for its tail at 1.08 V
      - minor
      - NMOS common-mode sensing
-     - ota_cm_phase_margin and dc_mean at the slow corner (not built yet)
+     - ota_cm_phase_margin and dc_mean at the slow corner
    * - R14
      - Mismatch of the tap segment moves the trim step
      - minor

@@ -1,4 +1,39 @@
 Design failures
 ===============
 
-No design failure has been met yet.
+Each entry gives what failed, the cause and the fix. All were met on schematics.
+
+Bias
+----
+
+**Unequal core branches.** With a plain NMOS mirror of L = 10 µm, the 0.8 V difference between pg and ng made the two branches 17 to 31 % unequal, and ib1 reached 1.9 to 2.1 times typical at the fast corner. Each branch is now a self-cascode (0.5/10 µm below 10/2 µm), which holds the branches within 4 %.
+
+**Simulator stop on start-up.** At the slow corner with the 1 µs ramp, ngspice stopped with "timestep too small" on the supply node just as a 0.3/1 µm pull device snapped the core on. The pull device is now 0.15/10 µm, which runs cleanly under gear.
+
+**Start-up over budget.** A 6/10 µm leaker put the start-up at 0.92 to 1.1 nA at tt, about 0.14 nA of it gate leakage into the inverter. The leaker is now 3/10 µm, for 0.56 nA.
+
+OTA
+---
+
+**Outputs at the rail.** The first OTA left both outputs near 1.13 V at tt. Its common-mode control had too small a range, and the boost standing current was mis-set. The load is now split into a fixed share, a share under common-mode control and the boost share.
+
+**Mirror ratios off with width.** Narrow units (0.15 to 0.5 µm) mirrored two to three times off their W/L ratio, and wide gain mirrors drifted further at the fast corner. Every ratio is now built from fingers or series stacks of one unit size.
+
+**DIBL in the bias mirrors.** An uncascoded 10 µm NMOS mirror at 0.87 V drain voltage gave 37 % more current than its diode at 0.15 V, so the pbias and standing-current mirrors are cascoded.
+
+**Boost that leaked or came late.** A diode subtraction of the replica leaks, because a weak-inversion diode conducts at any voltage, and a detector chain with about 30 µm² of gate on its nodes turned on 1 to 2 µs after the kick, when the resting loop had already pulled the error back inside the dead zone. A PMOS rectifier with its gate on vss now passes only the excess over the replica, and the boost path has small, short devices with a standing current in every node.
+
+**Floating boost nodes.** The excess node floated near 0.02 V, so the operating point differed between runs of ota_ac. Every boost node now carries a small current from a stacked source.
+
+**OTA dead at the slow corner.** In int1_step at the slow corner the OTA tail sat at 0.25 nA after power-up. pbias was set through a cascode gated by cascn, and cascn was fed from pbias, so the pair of loops had a state with no current that the AC bench, started from an operating point, never showed. cascn is now fed from the PMOS cascode reference, which ib sets directly.
+
+**Input drift in the AC bench.** With 1e12 Ω common-mode resistors the inputs drifted to 0.76 V, because gate leakage at the picoampere level dominates. 1e10 Ω holds them within a few millivolts.
+
+Clock generator and comparator
+------------------------------
+
+**Non-overlap of 5 ns.** The first delay cell starved both edges, and the NMOS-starved edge gave only about 5 ns. Only the falling edge is now delayed, through a long PMOS, which gives 31 ns at tt.
+
+**Longer starve device, shorter delay.** With the long PMOS between the supply and the switch, raising its L from 12 to 30 µm cut the delay from 8 to 3 ns, because its channel charge dumped onto the slow node when the switch closed. The switch now sits at the supply and the long PMOS next to the slow node.
+
+**Comparator stuck on its last decision.** With the NAND latch driven straight from the StrongARM outputs, q stayed high through alternating ±1 mV inputs. The latch loads its two inputs differently in each state, which biased the next decision by more than 1 mV. A pair of minimum inverters on each side now drives the latch.

@@ -1,0 +1,54 @@
+Changes to the architecture
+===========================
+
+The loop, ports, levels and capacitors are as planned. This page lists where the built circuit departs from the plan, and why.
+
+Trim toggling nodes
+-------------------
+
+The TA and TB switches of the trim array run on the delayed phases (p1d and p2d), not on p1 and p2. Node T is reset in phase 1 through a switch on p1, so T is released before the bottom plates of the trim capacitors move, as the left plates of Cs1 are. On p1 and p2 the two edges would have coincided, and the charge that the reset switch injects would have depended on the order in which they fell. The p1d and p2d lines now carry eight more switch gates each, and p1 and p2 eight fewer.
+
+Comparator latch
+----------------
+
+A pair of minimum inverters on each side sits between the StrongARM outputs and the NAND set-reset latch. The latch loads its two inputs differently in each of its states, and without the inverters this biased the next decision toward the last one by more than 1 mV.
+
+OTA bias
+--------
+
+The OTA makes its NMOS cascode gate (cascn) from a copy of the PMOS cascode reference, which the incoming ib sets directly. The PMOS bias (pbias) is mirrored from ib through a cascode on cascn, so a cascn fed from pbias would close a loop with a state that carries no current. That state appeared in a transient from power-up at the slow corner.
+
+Budgets
+-------
+
+The current budget of the plan holds in total, but not block by block. Figures are from schematic runs at tt, 1.2 V and 27 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget
+     - Measured
+     - Run
+   * - bias
+     - 60 nA
+     - 35 nA
+     - bias_start (bias_na)
+   * - OTA1
+     - 170 nA
+     - 192 nA
+     - ota_kick (itotal_na), clock held
+   * - OTA2
+     - 90 nA
+     - about 100 nA
+     - ota_ac at stage 2 (itotal_na)
+   * - comparator
+     - 10 nA
+     - 2.5 nA
+     - comparator_tran (comparator_na)
+   * - clock generator with switch gates
+     - 50 nA
+     - 26 nA
+     - clockgen_tran (clockgen_na)
+
+OTA1 is over its share because its common-mode loop, detector, replica and cascode references together draw about 12 times ib besides the 6 ib tail. The whole modulator is held to the specification's 500 nA by modulator_dc.
