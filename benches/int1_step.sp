@@ -10,6 +10,7 @@ Vrn vrefn 0 {vrefn}
 * hold phase 1 until thold, so the OTA rests before the first kick
 Vck ck 0 pulse({vdd} 0 {thold} 5n 5n {tclk/2-5n} {tclk})
 Rck ck clk 1k
+Xcclk clk 0 cparasitic c=50f
 
 * full-scale input, sign changed in mid phase 2
 Vip ip 0 pulse(0.8 0.4 {thold+tclk/4} 50n 50n {tclk-50n} {2*tclk})
@@ -18,8 +19,6 @@ Rip ip inp 10k
 Rin in inn 10k
 
 * pin and wire capacitance at the inputs
-* Without it the input node is a few fF behind 10 kOhm, and ngspice stopped on it
-* with 'timestep too small' at a clock edge.
 Xcinp inp 0 cparasitic c=500f
 Xcinn inn 0 cparasitic c=500f
 
@@ -28,6 +27,8 @@ Vy yy 0 pulse(0 {vdd} {thold+0.75*tclk} 20n 20n {tclk-20n} {2*tclk})
 Ry yy y 10k
 Vyb yyb 0 pulse({vdd} 0 {thold+0.75*tclk} 20n 20n {tclk-20n} {2*tclk})
 Ryb yyb yb 10k
+Xcy y 0 cparasitic c=20f
+Xcyb yb 0 cparasitic c=20f
 
 * trim at code 32
 Vhi hi 0 {vdd}
@@ -37,6 +38,12 @@ Rt1 0 t1 1k
 Rt2 0 t2 1k
 Rt3 0 t3 1k
 Rt4 0 t4 1k
+Xct0 t0 0 cparasitic c=20f
+Xct1 t1 0 cparasitic c=20f
+Xct2 t2 0 cparasitic c=20f
+Xct3 t3 0 cparasitic c=20f
+Xct4 t4 0 cparasitic c=20f
+Xct5 t5 0 cparasitic c=20f
 
 * ammeter on ib1
 Vib ib1 ib1dut 0

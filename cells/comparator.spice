@@ -41,9 +41,9 @@ XL3N qb rn mqb vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; stacked, as wide as the P
 XL4N mqb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; stacked, as wide as the PMOS
 
 * wire loads
-Xw1 outn vss cparasitic c=1f
-Xw2 outp vss cparasitic c=1f
-Xw3 dn vss cparasitic c=1f
-Xw4 dp vss cparasitic c=1f
-Xw5 tail vss cparasitic c=1f
+Xw1 outn vss cparasitic c=4f
+Xw2 outp vss cparasitic c=4f
+Xw3 dn vss cparasitic c=4f
+Xw4 dp vss cparasitic c=4f
+Xw5 tail vss cparasitic c=4f
 .ends comparator

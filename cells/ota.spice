@@ -44,16 +44,16 @@ XMPKN outn cascp loadn vdd sg13_lv_pmos w=2u l=2u ng=1
 * PMOS loads
 XMPLP loadp pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib fixed share
 XMPLN loadn pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-XMPMP loadp cmref vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; 1.5 ib under common-mode control
-XMPMN loadn cmref vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+XMPMP loadp cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=1  ; 1.5 ib under common-mode control, three times the sense diode
+XMPMN loadn cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=1
 XMPBP loadp boost vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3  ; three boost units
 XMPBN loadn boost vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3
 
 * Common-mode sense
-XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=0.9u l=10u ng=1  ; 0.75 ib
+XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1  ; 0.5 ib
 XMNS1 vdd outp cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
 XMNS2 cmref vocm cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
-XMNT2 cmtail2 ib vss vss sg13_lv_nmos w=0.9u l=10u ng=1
+XMNT2 cmtail2 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1
 XMNS3 vdd outn cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
 XMNS4 cmref vocm cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
 XMPCM cmref cmref vdd vdd sg13_lv_pmos w=1u l=2u ng=1
@@ -67,16 +67,17 @@ XMPDB1 vss inn dtail2 vdd sg13_lv_pmos w=4u l=1u ng=1
 XMPDB2 detect inp dtail2 vdd sg13_lv_pmos w=1u l=1u ng=1
 
 * Replica of the resting detector current
-XMPRT1 rtail1 pbias vdd vdd sg13_lv_pmos w=1u l=10u ng=1  ; 0.5 ib
+XMPRT1 rtail1 pbias vdd vdd sg13_lv_pmos w=1u l=20u ng=1  ; 0.25 ib
 XMPRA1 vss inp rtail1 vdd sg13_lv_pmos w=3u l=1u ng=1  ; 3:2 passes 0.4, as 4:1 passes 0.2 twice
 XMPRA2 replica inp rtail1 vdd sg13_lv_pmos w=2u l=1u ng=1
-XMPRT2 rtail2 pbias vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+XMPRT2 rtail2 pbias vdd vdd sg13_lv_pmos w=1u l=20u ng=1
 XMPRB1 vss inn rtail2 vdd sg13_lv_pmos w=3u l=1u ng=1
 XMPRB2 replica inn rtail2 vdd sg13_lv_pmos w=2u l=1u ng=1
 
 * Subtract the replica from the detector
-XMNRD replica replica vss vss sg13_lv_nmos w=0.5u l=14u ng=1  ; long so 0.4 ib stays well above the ff off current
-XMNRM detect replica vss vss sg13_lv_nmos w=0.6u l=14u ng=1  ; takes 1.2 times the replica, because narrow-width effects eat part of the ratio at ff
+XMNRD replica replica vss vss sg13_lv_nmos w=0.5u l=14u ng=1  ; long so 0.2 ib stays well above the ff off current
+XMNRM1 detect replica vss vss sg13_lv_nmos w=0.6u l=14u ng=1  ; the pair takes 2.4 times the replica, because narrow-width effects eat part of the ratio at ff
+XMNRM2 detect replica vss vss sg13_lv_nmos w=0.6u l=14u ng=1
 XMPDC excess vss detect detect sg13_lv_pmos w=0.3u l=2u ng=1  ; own well, opens only once the detector beats the replica, long against leakage at ff
 
 * Excess mirror
@@ -86,6 +87,15 @@ XMNDD2 dd2 excess dd1 vss sg13_lv_nmos w=0.15u l=3u ng=1
 XMNDD1 dd1 excess vss vss sg13_lv_nmos w=0.15u l=3u ng=1
 XMNDM dmid excess vss vss sg13_lv_nmos w=0.15u l=3u ng=1  ; 3 um long holds its Vgs = 0 leakage near 2 nA at ff, longer slows the excess node
 XMNDK boost cascn dmid vss sg13_lv_nmos w=1u l=1u ng=1
+
+* Leak cancel
+* XMNDM sits at Vgs = 0 at rest and its channel leaks about 0.1 ib at ff and 70 C,
+* which the boost mirror multiplies into the tail. An unbiased copy with the same
+* cascode draws the same leak, and a PMOS mirror returns it to the boost node.
+XMNLK lkmid vss vss vss sg13_lv_nmos w=0.15u l=3u ng=1  ; copy of XMNDM with its gate at vss
+XMNLKK leak cascn lkmid vss sg13_lv_nmos w=1u l=1u ng=1  ; copy of XMNDK
+XMPLD leak leak vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XMPLM boost leak vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 
 * Boost mirror
 XMNST6 stmid ib st5 vss sg13_lv_nmos w=0.3u l=12u ng=1  ; stack of six, about 0.04 ib keeps the boost mirror awake
@@ -114,4 +124,5 @@ Xw11 boost vss cparasitic c=2f
 Xw12 boostn vss cparasitic c=2f
 Xw13 detect vss cparasitic c=1f
 Xw14 excess vss cparasitic c=1f
+Xw15 leak vss cparasitic c=1f
 .ends ota

@@ -27,6 +27,10 @@ OTA
 
 **OTA dead at the slow corner.** In int1_step at the slow corner the OTA tail sat at 0.25 nA after power-up. pbias was set through a cascode gated by cascn, and cascn was fed from pbias, so the pair of loops had a state with no current that the AC bench, started from an operating point, never showed. cascn is now fed from the PMOS cascode reference, which ib sets directly.
 
+**Standing boost at the fast corner.** At ff and 70 °C an sg13_lv NMOS at Vgs = 0 carries about 1 to 2 nA whatever its length, and the excess mirror's output device passed that into the boost diode, so the resting OTA1 tail read 1.12 times 6 ib1 in int1_step. A copy of that device with its gate on vss now measures the same leak, and a PMOS mirror returns it to the boost node. The resting ratio at the fast corner fell to 1.00.
+
+**Replica ratio set by length.** A replica halved by doubling one device's length took less than the detector current, so the boost stayed on at rest at every corner. The replica mirror now uses equal lengths and two identical output devices.
+
 **Input drift in the AC bench.** With 1e12 Ω common-mode resistors the inputs drifted to 0.76 V, because gate leakage at the picoampere level dominates. 1e10 Ω holds them within a few millivolts.
 
 Clock generator and comparator
@@ -37,3 +41,10 @@ Clock generator and comparator
 **Longer starve device, shorter delay.** With the long PMOS between the supply and the switch, raising its L from 12 to 30 µm cut the delay from 8 to 3 ns, because its channel charge dumped onto the slow node when the switch closed. The switch now sits at the supply and the long PMOS next to the slow node.
 
 **Comparator stuck on its last decision.** With the NAND latch driven straight from the StrongARM outputs, q stayed high through alternating ±1 mV inputs. The latch loads its two inputs differently in each state, which biased the next decision by more than 1 mV. A pair of minimum inverters on each side now drives the latch.
+
+Benches
+-------
+
+**Simulator stops at clock edges.** int1_offset stopped with 'timestep too small' in four of ten mismatch samples, int1_step stopped at the slow corner, and a modulator_dc run at tt stopped at 1.49 ms. Each stop came at a clock edge, and ngspice named a bench-driven node (inp, clk or t0). Pin and wire loads on those nodes and larger wire loads inside the comparator cleared one sample but not the slow int1_step run. The spice options now carry rshunt = 1e14, which puts 10 fA/V from every node to ground and gives the nodes that float between switches a DC path. The slow int1_step run then completed with the same figures as before (settle_us 4.83, tail_boost 2.48). At 0.45 V the shunt takes 4.5 fA from a summing node, about 64 nV of drift a cycle on Cf1.
+
+**Loose tolerance changes the circuit's current.** A 20-cycle modulator run at reltol = 1e-3 read 1.7 µA of supply current against 0.36 µA at the project's 1e-4, and trap integration at 1e-4 stopped at a clock edge. Every bench keeps gear at reltol = 1e-4.

@@ -1,0 +1,60 @@
+modulator_dc: whole modulator at half full scale
+.param tclk=15.625u vin=0.2
+
+* supply, references and clock
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vrp vrefp 0 {vrefp}
+Vrn vrefn 0 {vrefn}
+Vck ck 0 pulse(0 {vdd} 20u 5n 5n {tclk/2-5n} {tclk})
+Rck ck clk 1k
+Xcclk clk 0 cparasitic c=50f
+
+* inputs at 0.7 V and 0.5 V through 10 kOhm
+Vip ip 0 {0.6+vin/2}
+Vin in 0 {0.6-vin/2}
+Rip ip inp 10k
+Rin in inn 10k
+
+* pin and wire capacitance at the inputs
+Xcinp inp 0 cparasitic c=500f
+Xcinn inn 0 cparasitic c=500f
+
+* trim at code 32
+Vhi hi 0 {vdd}
+Rt5 hi t5 1k
+Rt0 0 t0 1k
+Rt1 0 t1 1k
+Rt2 0 t2 1k
+Rt3 0 t3 1k
+Rt4 0 t4 1k
+Xct0 t0 0 cparasitic c=20f
+Xct1 t1 0 cparasitic c=20f
+Xct2 t2 0 cparasitic c=20f
+Xct3 t3 0 cparasitic c=20f
+Xct4 t4 0 cparasitic c=20f
+Xct5 t5 0 cparasitic c=20f
+
+.include $ROOT/cells/int2.spice
+.include $ROOT/cells/fortrim_dsm.spice
+Xdut vdd 0 inp inn vrefp vrefn clk t0 t1 t2 t3 t4 t5 y fortrim_dsm
+
+* decimator input and wire
+Xwy y 0 cparasitic c=10f
+
+* summing nodes and outputs start at their operating levels
+.ic v(xdut.xint1.sump)=0.45 v(xdut.xint1.sumn)=0.45 v(xdut.v1p)=0.6 v(xdut.v1n)=0.6
++ v(xdut.xint2.sump)=0.45 v(xdut.xint2.sumn)=0.45 v(xdut.v2p)=0.6 v(xdut.v2n)=0.6
+
+.control
+save v(y) i(vdd)
+* 64 settling cycles then 256 measured ones, clock from 20 us
+echo "running 320 cycles"
+tran 100n 5.02m 0 100n uic
+rusage totcputime
+* analog current over the 256 measured cycles; references and inputs have their own sources
+meas tran isup avg i(vdd) from=1.02m to=5.02m
+let supply = -1e9*isup
+echo "supply_na = $&supply"
+wrdata y.txt v(y)
+.endc
+.end
