@@ -21,7 +21,7 @@ The OTA makes its NMOS cascode gate (cascn) from a copy of the PMOS cascode refe
 Budgets
 -------
 
-The current budget of the plan holds in total, but not block by block. Figures are from schematic runs at tt, 1.2 V and 27 °C.
+The current budget of the plan holds in total, but not block by block. Figures are from schematic runs at tt, 1.2 V and 27 °C, in the sign-off run of commit 78e7e30.
 
 .. list-table::
    :header-rows: 1
@@ -36,19 +36,19 @@ The current budget of the plan holds in total, but not block by block. Figures a
      - bias_start (bias_na)
    * - OTA1
      - 170 nA
-     - 192 nA
-     - ota_kick (itotal_na), clock held
+     - 180 nA
+     - ota_ac at stage 1 (itotal_na), operating point
    * - OTA2
      - 90 nA
-     - about 100 nA
-     - ota_ac at stage 2 (itotal_na)
+     - 87 nA
+     - ota_ac at stage 2 (itotal_na), operating point
    * - comparator
      - 10 nA
-     - 2.5 nA
+     - 3.4 nA
      - comparator_tran (comparator_na)
    * - clock generator with switch gates
      - 50 nA
      - 26 nA
      - clockgen_tran (clockgen_na)
 
-OTA1 is over its share because its common-mode loop, detector, replica and cascode references together draw about 12 times ib besides the 6 ib tail. The whole modulator is held to the specification's 500 nA by modulator_dc.
+OTA1 is over its share because its common-mode loop, detector, replica, leak cancel and cascode references together draw about 12 times ib besides the 6 ib tail. The whole modulator is held to the specification's 500 nA by modulator_dc.
