@@ -44,7 +44,7 @@ Run A is `signoff run signoff/fortrim.toml` on commit 78e7e30, with every bench 
 
 ## Run time
 
-modulator_dc took 51 minutes of wall time for all 320 cycles at the fast corner in run A, on one ngspice thread, on an 8-core machine that was running other benches beside it. That is about five times the 10-minute target. About 520 time points a clock cycle are spent, most of them on the edges of the clock generator and comparator, at 3.6 ms of device evaluation per iteration. Run A as a whole took 51 minutes of wall time and 135 minutes of CPU time, with the tt and slow modulator runs stopping early. A run in which all three modulator runs complete will take about an hour on 8 cores.
+modulator_dc took 51 minutes of wall time for all 320 cycles at the fast corner in run A, on one ngspice thread, on an 8-core machine that was running other benches beside it. That is about five times the 10-minute target. In shorter runs of 20 and 40 cycles at tt, ngspice took about 520 time points a clock cycle, most of them on the edges of the clock generator and comparator, and about 3.6 ms of device evaluation per iteration. Run A as a whole took 51 minutes of wall time and 135 minutes of CPU time, with the tt and slow modulator runs stopping early. A run in which all three modulator runs complete will take about an hour on 8 cores.
 
 ## Commands
 
