@@ -1,6 +1,12 @@
 modulator_dc: whole modulator at half full scale
 .param tclk=15.625u vin=0.2
 
+* Time steps held to a seventh of the default truncation error. The PSP devices
+* have no voltage limiting, and on a logic edge taken in one long step a Newton
+* iterate ran to -1e8 V, the model returned NaN and ngspice stopped with
+* 'timestep too small'. Shorter steps keep the iterates near the solution.
+.option trtol=1
+
 * supply, references and clock
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vrp vrefp 0 {vrefp}

@@ -51,4 +51,4 @@ The current budget of the plan holds in total, but not block by block. Figures a
      - 26 nA
      - clockgen_tran (clockgen_na)
 
-OTA1 is over its share because its common-mode loop, detector, replica, leak cancel and cascode references together draw about 12 times ib besides the 6 ib tail. The whole modulator is held to the specification's 500 nA by modulator_dc.
+OTA1 is over its share because its common-mode loop, detector, replica, leak cancel and cascode references together draw about 12 times ib besides the 6 ib tail. The whole modulator is held to the specification's 500 nA by modulator_dc, which read 328.1 nA at tt with trtol = 1 (run C of the README).

@@ -47,6 +47,10 @@ Benches
 
 **Simulator stops at clock edges.** int1_offset stopped with 'timestep too small' in four of ten mismatch samples, int1_step stopped at the slow corner, and a modulator_dc run at tt stopped at 1.49 ms. Each stop came at a clock edge, and ngspice named a bench-driven node (inp, clk or t0). Pin and wire loads on those nodes and larger wire loads inside the comparator cleared one sample but not the slow int1_step run. The spice options now carry rshunt = 1e14, which puts 10 fA/V from every node to ground and gives the nodes that float between switches a DC path. The slow int1_step run then completed with the same figures as before (settle_us 4.83, tail_boost 2.48). At 0.45 V the shunt takes 4.5 fA from a summing node, about 64 nV of drift a cycle on Cf1.
 
-**The 320-cycle modulator still stops (open).** With rshunt, modulator_dc ran through at the fast corner but stopped at tt (441.9 µs) and at the slow corner (496.6 µs), again at clock edges on inp or clk. In a 0.6 ms copy of the tt deck, itl4 = 100, gmin = 1e-10, trap and backward Euler all stopped, while cshunt = 1e-16, a 20 ns largest step, and vntol = 1e-7 with abstol = 1e-13 each passed 0.6 ms. Over the whole 5.02 ms, cshunt = 1e-16 stopped at 1.68 ms (tt), 0.52 ms (slow) and 2.10 ms (fast), and the tighter vntol and abstol stopped at 0.99 ms (tt) and 0.11 ms (slow). The stops move with every change of the time steps, so no option tried so far removes the cause, which is not found yet. The deck is left as it was when the fast corner ran through, and dc_mean_tt, dc_mean and supply_current stay pending.
+**The 320-cycle modulator stopped at clock edges.** With rshunt, modulator_dc ran through at the fast corner but stopped at tt (441.9 µs) and at the slow corner (496.6 µs). In a 0.6 ms copy of the tt deck, itl4 = 100, gmin = 1e-10, trap and backward Euler all stopped, while cshunt = 1e-16, a 20 ns largest step, and vntol = 1e-7 with abstol = 1e-13 each passed 0.6 ms. Over the whole 5.02 ms, cshunt = 1e-16 stopped at 1.68 ms (tt), 0.52 ms (slow) and 2.10 ms (fast), and the tighter vntol and abstol stopped at 0.99 ms (tt) and 0.11 ms (slow).
+
+Cause: each stop is deterministic, so the tt and slow decks were rerun to their stop with ngdebug set, and with a preloaded library (tools/fpetrap.c) that traps the first invalid floating-point operation and prints the device being evaluated and its node voltages. ngspice reported every node as NaN, and the node that it names is only the first node in its list that is not held by a source (clk, inp or t0 in the benches). At tt the first invalid operation was a square root of a negative number inside the PSP model of one device of OTA2's excess mirror (XMNDD4), evaluated with its drain and gate at -1.5e8 V. At the slow corner it was a comparator cross-coupled device (XM4), with its gate resistance node at -6e12 V. Both came on a logic edge: at tt 60 ns after the rising clock, where the non-overlap delay releases p1, and at the slow corner 1.5 ns after the falling clock, where the comparator resets. The sg13_lv PSP devices apply no voltage limiting, so a Newton iterate of a step that takes a whole edge at once can run far from the solution, and the model returns NaN there. ngspice then starts each shorter step from the NaN iterate, and cuts the step to 1.25e-19 s before it gives up.
+
+Fix: the modulator_dc deck sets trtol = 1 (default 7), which holds each step to a seventh of the truncation error that the default allows, so edges are taken in shorter steps. The tt and slow runs then completed all 320 cycles, and no invalid operation was trapped. The cost is about 800 time points a clock cycle, against about 520 before. The other benches keep the default.
 
 **Loose tolerance changes the circuit's current.** A 20-cycle modulator run at reltol = 1e-3 read 1.7 µA of supply current against 0.36 µA at the project's 1e-4, and trap integration at 1e-4 stopped at a clock edge. Every bench keeps gear at reltol = 1e-4.
