@@ -20,8 +20,8 @@ Every figure below is from schematic simulation (no block is drawn yet), made by
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| dc_mean_tt, dc_mean: 256-cycle mean error at half scale | 1 % FS at tt, 2 % FS at every corner | 0.00 | 0.00 | 0.00 | met | modulator_dc (C at tt and slow, A at fast) |
-| supply_current: analog supply current | 500 nA at tt | 328.1 | (210.6, no limit) | (750, no limit) | met | modulator_dc (C at tt and slow, A at fast) |
+| dc_mean_tt, dc_mean: 256-cycle mean error at half scale | 1 % FS at tt, 2 % FS at every corner | 0.00 | 0.00 | 0.00 | met | modulator_dc (D) |
+| supply_current: analog supply current | 500 nA at tt | 328.1 | (210.6, no limit) | (749.3, no limit) | met | modulator_dc (D) |
 | int1_settling: 200 mV step to 1 mV | 7 µs | 3.10 | 4.83 | 1.71 | met | int1_step (A) |
 | ota_gain, worst of two stages and phases | 50 dB | 58.7 | 59.0 | 55.9 | met | ota_ac (A) |
 | ota_phase_margin, worst | 60° | 82.2 | 82.7 | 82.0 | met | ota_ac (A) |
@@ -40,11 +40,11 @@ Every figure below is from schematic simulation (no block is drawn yet), made by
 | comparator_resolve on 1 mV (project) | 100 ns | 1.08 | 1.98 | 0.72 | met | comparator_tran (A) |
 | comparator_decisions (project) | 0 errors | 0 | 0 | 0 | met | comparator_tran (A) |
 
-Run A is `signoff run signoff/fortrim.toml` on commit 78e7e30, with every bench at every corner. In it, modulator_dc ran all 320 cycles at the fast corner, with a bitstream mean of exactly 0.5 and 750 nA of analog current, but ngspice stopped with 'timestep too small' at a clock edge at tt (441.9 µs) and at the slow corner (496.6 µs). The stops came from NaN that the PSP model returned for a Newton iterate far from the solution on a logic edge (doc/failures.rst), and the modulator_dc deck now sets trtol = 1 against them. Run C is that deck, as signoff wrote it for tt and for the slow corner, with `.option trtol=1` added and run directly in ngspice with the trap library of tools/fpetrap.c preloaded (it trapped no invalid operation): both ran all 320 cycles, with a bitstream mean of exactly 0.5 (192 ones in 256). The fast figures are still those of run A, without trtol; CI runs all three corners with it. The offset spread of ten seeds is wider than the plan's 2 mV sigma for the OTA. Sample 1 sits 0.05 mV inside the limit.
+Run A is `signoff run signoff/fortrim.toml` on commit 78e7e30, with every bench at every corner. In it, modulator_dc ran all 320 cycles at the fast corner, with a bitstream mean of exactly 0.5 and 750 nA of analog current, but ngspice stopped with 'timestep too small' at a clock edge at tt (441.9 µs) and at the slow corner (496.6 µs). The stops came from NaN that the PSP model returned for a Newton iterate far from the solution on a logic edge (doc/failures.rst), and the modulator_dc deck now sets trtol = 1 against them. Run C is that deck, as signoff wrote it for tt and for the slow corner, with `.option trtol=1` added and run directly in ngspice with the trap library of tools/fpetrap.c preloaded (it trapped no invalid operation): both ran all 320 cycles, with a bitstream mean of exactly 0.5 (192 ones in 256). Run D is the whole of CI (`bash .ci/run`) on commit 04ef9d7, in a fresh clone with an empty HOME: modulator_dc, with trtol = 1 in its deck, ran all 320 cycles at every corner with a bitstream mean of exactly 0.5 at each, and read the same tt and slow currents as run C. Its extreme figures for the other rows (worst, least and greatest of each row over the corners) are the same as run A's to the digits shown. The offset spread of ten seeds is wider than the plan's 2 mV sigma for the OTA. Sample 1 sits 0.05 mV inside the limit.
 
 ## Run time
 
-modulator_dc took 51 minutes of wall time for all 320 cycles at the fast corner in run A, on one ngspice thread, on an 8-core machine that was running other benches beside it. With trtol = 1, run C took 73 minutes at tt and 75 minutes at the slow corner, each on one thread, with six ngspice runs sharing the 8 cores, and about 800 time points a clock cycle (256,160 rows at tt). That is about seven times the 10-minute target. Without trtol, in shorter runs of 20 and 40 cycles at tt, ngspice took about 520 time points a clock cycle, most of them on the edges of the clock generator and comparator, and about 3.6 ms of device evaluation per iteration. Run A as a whole took 51 minutes of wall time and 135 minutes of CPU time, with the tt and slow modulator runs stopping early. A run in which all three modulator runs complete with trtol = 1 is expected to take about 80 minutes on 8 cores.
+modulator_dc took 51 minutes of wall time for all 320 cycles at the fast corner in run A, on one ngspice thread, on an 8-core machine that was running other benches beside it. With trtol = 1, run C took 73 minutes at tt and 75 minutes at the slow corner, each on one thread, with six ngspice runs sharing the 8 cores, and in run D each corner took 62 minutes of wall time on one thread (256,160 time points at tt, about 800 a clock cycle). That is about six times the 10-minute target. Without trtol, in shorter runs of 20 and 40 cycles at tt, ngspice took about 520 time points a clock cycle, most of them on the edges of the clock generator and comparator, and about 3.6 ms of device evaluation per iteration. Run A as a whole took 51 minutes of wall time and 135 minutes of CPU time, with the tt and slow modulator runs stopping early. The whole of CI in run D took 62.8 minutes of wall time and 246 minutes of CPU time, on 8 cores.
 
 ## Commands
 
