@@ -51,6 +51,6 @@ Benches
 
 Cause: each stop is deterministic, so the tt and slow decks were rerun to their stop with ngdebug set, and with a preloaded library (tools/fpetrap.c) that traps the first invalid floating-point operation and prints the device being evaluated and its node voltages. ngspice reported every node as NaN, and the node that it names is only the first node in its list that is not held by a source (clk, inp or t0 in the benches). At tt the first invalid operation was a square root of a negative number inside the PSP model of one device of OTA2's excess mirror (XMNDD4), evaluated with its drain and gate at -1.5e8 V. At the slow corner it was a comparator cross-coupled device (XM4), with its gate resistance node at -6e12 V. Both came on a logic edge: at tt 60 ns after the rising clock, where the non-overlap delay releases p1, and at the slow corner 1.5 ns after the falling clock, where the comparator resets. The sg13_lv PSP devices apply no voltage limiting, so a Newton iterate of a step that takes a whole edge at once can run far from the solution, and the model returns NaN there. ngspice then starts each shorter step from the NaN iterate, and cuts the step to 1.25e-19 s before it gives up.
 
-Fix: the modulator_dc deck sets trtol = 1 (default 7), which holds each step to a seventh of the truncation error that the default allows, so edges are taken in shorter steps. Run directly in ngspice with the trap library preloaded, the tt and slow decks then completed all 320 cycles, and no invalid operation was trapped; in the CI run of commit 04ef9d7 all three corners completed, each with a bitstream mean of exactly 0.5. The cost is about 800 time points a clock cycle, against about 520 before. The other benches keep the default.
+Fix: the modulator_dc deck sets trtol = 1 (default 7), which holds each step to a seventh of the truncation error that the default allows, so edges are taken in shorter steps. Run directly in ngspice with the trap library preloaded, the tt and slow decks then completed all 320 cycles, and no invalid operation was trapped; in the CI run of commit 04ef9d7 all three corners completed, each with a bitstream mean of exactly 0.5. The cost is about 800 time points a clock cycle, against about 520 before. The other benches keep the default. Two other settings ran beside it at tt and at the slow corner, chgtol = 1e-18 and chgtol = 1e-18 with abstol = 1e-14; neither had stopped, nor finished the 5.02 ms, after 72 minutes, when they were ended.
 
 **Loose tolerance changes the circuit's current.** A 20-cycle modulator run at reltol = 1e-3 read 1.7 µA of supply current against 0.36 µA at the project's 1e-4, and trap integration at 1e-4 stopped at a clock edge. Every bench keeps gear at reltol = 1e-4.
