@@ -45,11 +45,11 @@ Clock generator and comparator
 Benches
 -------
 
-**Simulator stops at clock edges.** int1_offset stopped with 'timestep too small' in four of ten mismatch samples, int1_step stopped at the slow corner, and a modulator_dc run at tt stopped at 1.49 ms. Each stop came at a clock edge, and ngspice named a bench-driven node (inp, clk or t0). Pin and wire loads on those nodes and larger wire loads inside the comparator cleared one sample but not the slow int1_step run. The spice options now carry rshunt = 1e14, which puts 10 fA/V from every node to ground and gives the nodes that float between switches a DC path. The slow int1_step run then completed with the same figures as before (settle_us 4.83, tail_boost 2.48). At 0.45 V the shunt takes 4.5 fA from a summing node, about 64 nV of drift a cycle on Cf1.
+**Simulator stops at clock edges.** int1_offset stopped with 'timestep too small' in four of ten mismatch samples, int1_step stopped at the slow corner, and a modulator_dc run at tt stopped at 1.49 ms. Each stop came at a clock edge, and ngspice named a bench-driven node (inp, clk or t0). Pin and wire loads on those nodes and larger wire loads inside the comparator cleared one sample but not the slow int1_step run. The spice options now carry rshunt = 1e14, which puts 10 fA/V from every node to ground and gives the nodes that float between switches a DC path. The slow int1_step run then completed with the same figures as before (settle_us 4.83, tail_boost 2.48). At 0.45 V the shunt takes 4.5 fA from a summing node, about 64 nV of drift a cycle on Cf1. The modulator_dc stops below were later traced to NaN from the PSP model at a runaway Newton iterate, and ngspice names the first node of its list whenever the whole solution is NaN, so the named nodes were not the cause. These earlier stops were not traced the same way, and rshunt may have cleared them only by changing the time steps; it is kept, because every bench figure was taken with it.
 
 **The 320-cycle modulator stopped at clock edges.** With rshunt, modulator_dc ran through at the fast corner but stopped at tt (441.9 µs) and at the slow corner (496.6 µs). In a 0.6 ms copy of the tt deck, itl4 = 100, gmin = 1e-10, trap and backward Euler all stopped, while cshunt = 1e-16, a 20 ns largest step, and vntol = 1e-7 with abstol = 1e-13 each passed 0.6 ms. Over the whole 5.02 ms, cshunt = 1e-16 stopped at 1.68 ms (tt), 0.52 ms (slow) and 2.10 ms (fast), and the tighter vntol and abstol stopped at 0.99 ms (tt) and 0.11 ms (slow).
 
-Cause: each stop is deterministic, so the tt and slow decks were rerun to their stop with ngdebug set, and with a preloaded library (tools/fpetrap.c) that traps the first invalid floating-point operation and prints the device being evaluated and its node voltages. ngspice reported every node as NaN, and the node that it names is only the first node in its list that is not held by a source (clk, inp or t0 in the benches). At tt the first invalid operation was a square root of a negative number inside the PSP model of one device of OTA2's excess mirror (XMNDD4), evaluated with its drain and gate at -1.5e8 V. At the slow corner it was a comparator cross-coupled device (XM4), with its gate resistance node at -6e12 V. Both came on a logic edge: at tt 60 ns after the rising clock, where the non-overlap delay releases p1, and at the slow corner 1.5 ns after the falling clock, where the comparator resets. The sg13_lv PSP devices apply no voltage limiting, so a Newton iterate of a step that takes a whole edge at once can run far from the solution, and the model returns NaN there. ngspice then starts each shorter step from the NaN iterate, and cuts the step to 1.25e-19 s before it gives up.
+Cause: each stop is deterministic, so the tt and slow decks were rerun to their stop with ngdebug set, and with a preloaded library (tools/fpetrap.c) that traps the first invalid floating-point operation and prints the device being evaluated and its node voltages. ngspice reported every node as NaN, and the node that it names is only the first node in its list that is not held by a source (clk, inp or t0 in the benches). At tt the first invalid operation was a square root of a negative number inside the PSP model of one device of OTA2's excess mirror (XMNDD4), evaluated with its drain and gate at -1.5e8 V. At the slow corner it was a comparator cross-coupled device (XM4), with its gate resistance node at -6e12 V. Both came on a logic edge: at tt 60 ns after the rising clock, where the non-overlap delay releases p1, and at the slow corner 1.5 ns after the falling clock, where the comparator resets. The sg13_lv PSP devices apply no voltage limiting (psp103.osdi names no limiting function such as pnjlim or fetlim), so a Newton iterate of a step that takes a whole edge at once can run far from the solution, and the model returns NaN there. ngspice then starts each shorter step from the NaN iterate, and cuts the step to 1.25e-19 s before it gives up.
 
 Fix: the modulator_dc deck sets trtol = 1 (default 7), which holds each step to a seventh of the truncation error that the default allows, so edges are taken in shorter steps. Run directly in ngspice with the trap library preloaded, the tt and slow decks then completed all 320 cycles, and no invalid operation was trapped; in the CI run of commit 04ef9d7 all three corners completed, each with a bitstream mean of exactly 0.5. The cost is about 800 time points a clock cycle, against about 520 before. The other benches keep the default. Two other settings ran beside it at tt and at the slow corner, chgtol = 1e-18 and chgtol = 1e-18 with abstol = 1e-14; neither had stopped, nor finished the 5.02 ms, after 72 minutes, when they were ended.
 

@@ -27,12 +27,15 @@
 #include <sys/mman.h>
 #include <string.h>
 #include <time.h>
-#include <unistd.h>
 typedef uint32_t (*evalf)(void*,void*,void*,void*);
 typedef struct { uint32_t kind; char *name; } H;
 static FILE *lg; static long nlog=0;
 static volatile const char *cur; static volatile int curlib=-1;
-static evalf real[8]; static char *desc[8]; static void *curinst, *curinfo; static int dumped=0; static const char *libname[8]; static int nlib=0;
+static evalf real[8];            /* each library's own eval */
+static char *desc[8];            /* each library's descriptor */
+static void *curinst, *curinfo;  /* arguments of the eval in progress */
+static int dumped=0, nlib=0;
+/* one wrapper a library: note the instance, then call the library's eval */
 #define W(i) static uint32_t w##i(void*h,void*a,void*b,void*c){cur=((H*)h)->name;curlib=i;curinst=a;curinfo=c;return real[i](h,a,b,c);}
 W(0) W(1) W(2) W(3) W(4) W(5) W(6) W(7)
 static evalf wr[8]={w0,w1,w2,w3,w4,w5,w6,w7};
@@ -45,12 +48,12 @@ void *dlopen(const char *f,int fl){
     if(ev&&d){ for(int k=0;k<8192;k+=8){ void **p=(void**)(d+k); if(*p==ev){
       uintptr_t pg=(uintptr_t)p & ~4095UL; mprotect((void*)pg,8192,PROT_READ|PROT_WRITE);
       real[nlib]=(evalf)ev; desc[nlib]=d; *p=(void*)wr[nlib]; found=1; break; } } }
-    libname[nlib]=strdup(f);
     fprintf(stderr,"fpetrap: %s eval=%p patched=%d name=%s nodes=%u terms=%u nmo=%u\n",f,ev,found,d?*(char**)d:"-",d?*(uint32_t*)(d+8):0,d?*(uint32_t*)(d+12):0,d?*(uint32_t*)(d+96):0);
     nlib++;
   }
   return h;
 }
+/* log the trapped operation, dump the first instance, mask again and go on */
 static void on_fpe(int s, siginfo_t *si, void *uc_){
   ucontext_t *uc=uc_; void *rip=(void*)uc->uc_mcontext.gregs[REG_RIP];
   Dl_info di; memset(&di,0,sizeof di); dladdr(rip,&di);
@@ -65,6 +68,7 @@ static void on_fpe(int s, siginfo_t *si, void *uc_){
   uc->uc_mcontext.fpregs->mxcsr |= 0x1f80;
   uc->uc_mcontext.fpregs->mxcsr &= ~0x3f;
 }
+/* re-arm: unmask invalid operation in the interrupted thread */
 static void on_alrm(int s, siginfo_t *si, void *uc_){
   ucontext_t *uc=uc_;
   uc->uc_mcontext.fpregs->mxcsr &= ~0x3f;
