@@ -85,6 +85,7 @@ The start-up reads the core's PMOS gate through a sense copy against a leaker. W
 | Departures from the plan | doc/architecture.rst |
 | Design failures, with cause and fix | doc/failures.rst |
 | Planted faults | tests/faults/ |
+| Diagnostic aid that traps the first NaN of a model in ngspice (not used by CI) | tools/fpetrap.c |
 
 ## Not built yet
 
