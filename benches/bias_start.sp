@@ -1,14 +1,14 @@
 bias_start: bias start-up, brown-out restart and supply current
 
 * supply ramp and brown-out times
-.param ramp_s=1e-3
+.param ramp_s=1e-3 brownout_v=0.3
 .param t_iref={ramp_s+1e-3}
 .param t_drop={t_iref+10e-6}
 .param t_back={t_drop+1e-6+1e-3+1e-6}
 .param t_rest={t_back+1e-3}
 
 * supply through 10 Ohm
-Vsup vsrc 0 PWL(0 0 {ramp_s} {vdd} {t_drop} {vdd} {t_drop+1e-6} 0.3 {t_drop+1e-6+1e-3} 0.3 {t_back} {vdd})
+Vsup vsrc 0 PWL(0 0 {ramp_s} {vdd} {t_drop} {vdd} {t_drop+1e-6} {brownout_v} {t_drop+1e-6+1e-3} {brownout_v} {t_back} {vdd})
 Rsup vsrc vddb 10
 Vmeas vddb vdd 0
 
@@ -47,6 +47,8 @@ XRL2 rl2 rl2 0 0 sg13_lv_nmos w=1.2u l=10u
 * read the figures
 .meas tran iref_na find par('i(Vib1)*1e9') at={t_iref}
 .meas tran restart_na find par('i(Vib1)*1e9') at={t_rest}
+* ib1 at the end of the dip, before the supply returns
+.meas tran dip_na find par('i(Vib1)*1e9') at={t_back-1e-6}
 .meas tran bias_na find par('i(Vmeas)*1e9') at={t_iref}
 .meas tran core_ib1_na find par('i(Vrb1)*1e9') at={t_iref}
 .meas tran core_supply_na find par('-i(Vref)*1e9') at={t_iref}
