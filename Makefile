@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: help test unit signoff sim-tt clean
+.PHONY: help test unit signoff sim-tt mismatch clean
 
 help: ## List the targets
 	@grep -E '^[a-z-]+:.*## ' Makefile | sed 's/:.*## /\t/'
@@ -24,3 +24,7 @@ sim-tt: ## Run the whole modulator at the typical corner
 
 clean: ## Remove the build folder
 	rm -rf build
+
+mismatch: ## Run the untrimmed offset over 100 seeds at the typical corner
+	signoff sim signoff/fortrim.toml int1_offset --corner tt --samples 100 | tee build/mismatch.log
+	python3 -m fortrim.mismatch build/mismatch.log

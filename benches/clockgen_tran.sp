@@ -29,60 +29,60 @@ Rcn cnsrc cinn 10k
 Xcmp vddc 0 cinp cinn p1 q qb comparator
 
 * switch gates of int1 and int2, w=0.3u l=0.5u at a 0.6 V channel
-* Each line carries as many as the two integrators hold: p1 10, p2 8, p1d 6,
-* p2d 2, da and db 4 each, and the complements alike.
+* Counted from cells/int1.spice and cells/int2.spice: p1 6, p2 4, p1d 10, p2d 6,
+* da and db 4 each, and the complements alike. The comparator on p1 is the real one above.
 XNp1_0 sw p1 sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp1_1 sw p1 sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp1_2 sw p1 sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp1_3 sw p1 sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp1_4 sw p1 sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp1_5 sw p1 sw 0 sg13_lv_nmos w=0.3u l=0.5u
-XNp1_6 sw p1 sw 0 sg13_lv_nmos w=0.3u l=0.5u
-XNp1_7 sw p1 sw 0 sg13_lv_nmos w=0.3u l=0.5u
-XNp1_8 sw p1 sw 0 sg13_lv_nmos w=0.3u l=0.5u
-XNp1_9 sw p1 sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XPp1b_0 sw p1b sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp1b_1 sw p1b sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp1b_2 sw p1b sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp1b_3 sw p1b sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp1b_4 sw p1b sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp1b_5 sw p1b sw well sg13_lv_pmos w=0.3u l=0.5u
-XPp1b_6 sw p1b sw well sg13_lv_pmos w=0.3u l=0.5u
-XPp1b_7 sw p1b sw well sg13_lv_pmos w=0.3u l=0.5u
-XPp1b_8 sw p1b sw well sg13_lv_pmos w=0.3u l=0.5u
-XPp1b_9 sw p1b sw well sg13_lv_pmos w=0.3u l=0.5u
 XNp2_0 sw p2 sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp2_1 sw p2 sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp2_2 sw p2 sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp2_3 sw p2 sw 0 sg13_lv_nmos w=0.3u l=0.5u
-XNp2_4 sw p2 sw 0 sg13_lv_nmos w=0.3u l=0.5u
-XNp2_5 sw p2 sw 0 sg13_lv_nmos w=0.3u l=0.5u
-XNp2_6 sw p2 sw 0 sg13_lv_nmos w=0.3u l=0.5u
-XNp2_7 sw p2 sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XPp2b_0 sw p2b sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp2b_1 sw p2b sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp2b_2 sw p2b sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp2b_3 sw p2b sw well sg13_lv_pmos w=0.3u l=0.5u
-XPp2b_4 sw p2b sw well sg13_lv_pmos w=0.3u l=0.5u
-XPp2b_5 sw p2b sw well sg13_lv_pmos w=0.3u l=0.5u
-XPp2b_6 sw p2b sw well sg13_lv_pmos w=0.3u l=0.5u
-XPp2b_7 sw p2b sw well sg13_lv_pmos w=0.3u l=0.5u
 XNp1d_0 sw p1d sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp1d_1 sw p1d sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp1d_2 sw p1d sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp1d_3 sw p1d sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp1d_4 sw p1d sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp1d_5 sw p1d sw 0 sg13_lv_nmos w=0.3u l=0.5u
+XNp1d_6 sw p1d sw 0 sg13_lv_nmos w=0.3u l=0.5u
+XNp1d_7 sw p1d sw 0 sg13_lv_nmos w=0.3u l=0.5u
+XNp1d_8 sw p1d sw 0 sg13_lv_nmos w=0.3u l=0.5u
+XNp1d_9 sw p1d sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XPp1db_0 sw p1db sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp1db_1 sw p1db sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp1db_2 sw p1db sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp1db_3 sw p1db sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp1db_4 sw p1db sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp1db_5 sw p1db sw well sg13_lv_pmos w=0.3u l=0.5u
+XPp1db_6 sw p1db sw well sg13_lv_pmos w=0.3u l=0.5u
+XPp1db_7 sw p1db sw well sg13_lv_pmos w=0.3u l=0.5u
+XPp1db_8 sw p1db sw well sg13_lv_pmos w=0.3u l=0.5u
+XPp1db_9 sw p1db sw well sg13_lv_pmos w=0.3u l=0.5u
 XNp2d_0 sw p2d sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNp2d_1 sw p2d sw 0 sg13_lv_nmos w=0.3u l=0.5u
+XNp2d_2 sw p2d sw 0 sg13_lv_nmos w=0.3u l=0.5u
+XNp2d_3 sw p2d sw 0 sg13_lv_nmos w=0.3u l=0.5u
+XNp2d_4 sw p2d sw 0 sg13_lv_nmos w=0.3u l=0.5u
+XNp2d_5 sw p2d sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XPp2db_0 sw p2db sw well sg13_lv_pmos w=0.3u l=0.5u
 XPp2db_1 sw p2db sw well sg13_lv_pmos w=0.3u l=0.5u
+XPp2db_2 sw p2db sw well sg13_lv_pmos w=0.3u l=0.5u
+XPp2db_3 sw p2db sw well sg13_lv_pmos w=0.3u l=0.5u
+XPp2db_4 sw p2db sw well sg13_lv_pmos w=0.3u l=0.5u
+XPp2db_5 sw p2db sw well sg13_lv_pmos w=0.3u l=0.5u
 XNda_0 sw da sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNda_1 sw da sw 0 sg13_lv_nmos w=0.3u l=0.5u
 XNda_2 sw da sw 0 sg13_lv_nmos w=0.3u l=0.5u

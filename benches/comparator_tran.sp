@@ -27,9 +27,11 @@ Vinn innsrc 0 PWL(0 0.5995 19.5312u 0.5995 19.5413u 0.6005
 Rinp inpsrc inp 100k
 Rinn innsrc inn 100k
 
-* integrator output nodes, which take the kickback
-Xw_inp inp 0 cparasitic c=200f
-Xw_inn inn 0 cparasitic c=200f
+* second integrator outputs, which take the kickback
+* About 40 fF a side counted from int2: 10 fF of wire, the OTA2 output drains and
+* Cf2 in series with the summing node, held off here by the source resistance.
+Xw_inp inp 0 cparasitic c=40f
+Xw_inn inn 0 cparasitic c=40f
 
 Xdut vdd 0 inp inn clk q qb comparator
 

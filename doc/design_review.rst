@@ -19,8 +19,8 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R2
      - A 1.14 µm square cap_cmim breaks the 1.30 µm² area rule, and Magic clamps it to 2 µm
      - serious
-     - Cu is 1.14 µm by 1.15 µm (2.15 fF), and the layout paints the unit by hand, because Magic's generator leaves no MIM via in a cap this small
-     - drc and lvs of int1, and the trim step taken from the block run (not built yet)
+     - Cu is 1.14 µm by 1.15 µm (2.15 fF). The layout script paints each trim unit by hand (mimcapcontact over the whole MIM, a Metal5 bottom plate and a TopMetal1 pad), because Magic's generator clamps the side to 2 µm and below about 1.54 µm leaves no MIM via
+     - drc and lvs of int1 (layout not finished yet), and the trim step and range in int1_trim
    * - R3
      - Phase margin was checked in phase 2 only, and OTA2 in phase 1 has about a quarter of its phase-2 load
      - serious
@@ -84,13 +84,13 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R15
      - The trimmed offset and the phase margins were judged on schematics only, while 1 fF of stray from the t5 bottom-plate net to a Cs1 right plate adds about 1 mV to the t5 step
      - serious
-     - The three trimmed-offset rows sit in the int1 configuration and both phase-margin rows in the ota configuration, on the extracted netlists, and the layout must route the trim bottom-plate nets away from the Cs1 right-plate nodes
-     - offset_trimmed, offset_trimmed_temp, offset_trimmed_supply on int1 and ota_phase_margin, ota_cm_phase_margin on ota, extracted (layout not drawn yet)
+     - The trimmed-offset and phase-margin rows are judged in signoff/fortrim.toml, which gives the drawn int1 and ota their layout keys, so those rows run on the extracted netlists, and the layout routes the trim bottom-plate nets away from the Cs1 right-plate nodes
+     - offset_trimmed, offset_trimmed_temp, offset_trimmed_supply, ota_phase_margin and ota_cm_phase_margin in signoff/fortrim.toml, on the extraction once int1 and ota carry their layout keys (layout not finished yet)
    * - R16
      - A 1 ms ramp drives 1.2 nA of displacement current into a 1 pF core and starts it without help, and a capacitor-timed start-up stays off after a brown-out
      - serious
-     - The start-up senses the dead state at DC and holds no capacitor, and bias_start ramps over 1 µs, 1 ms and 1 s and restarts from a 1 ms brown-out at 0.3 V
-     - bias_startup and bias_restart at every corner and ramp
+     - The start-up senses the dead state at DC and holds no capacitor, and bias_start ramps over 1 µs, 1 ms and 1 s and restarts from 1 ms brown-outs to 0.1 V, 0.2 V and 0.3 V
+     - bias_startup and bias_restart at every corner, ramp and brown-out depth
    * - R17
      - A dead boost or one that leaks at rest passes settling, current and offset, because the unboosted weak-inversion pair needs about 7 µs at the slow corner
      - moderate
