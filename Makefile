@@ -22,9 +22,9 @@ signoff: ## Run signoff on every configuration in signoff/
 sim-tt: ## Run the whole modulator at the typical corner
 	signoff sim signoff/fortrim.toml modulator_dc --corner tt
 
+mismatch: ## Run the untrimmed offset over 100 seeds at the typical corner
+	-signoff sim signoff/fortrim.toml int1_offset --corner tt --samples 100
+	python3 -m fortrim.mismatch build/signoff/fortrim.sim.int1_offset/spec/values.csv 100
+
 clean: ## Remove the build folder
 	rm -rf build
-
-mismatch: ## Run the untrimmed offset over 100 seeds at the typical corner
-	signoff sim signoff/fortrim.toml int1_offset --corner tt --samples 100 | tee build/mismatch.log
-	python3 -m fortrim.mismatch build/mismatch.log
