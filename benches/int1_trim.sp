@@ -80,6 +80,8 @@ meas tran va find vd at=$&ta
 meas tran vb find vd at=$&tb
 * v1 gains a1 = Cs1/Cf1 = 1/4 of the input offset each cycle
 let low_end_mv = 1000*(vb - va)/(16*0.25)
+* keep the figure in a variable, because the next run starts a new plot
+set low_end = "$&low_end_mv"
 rusage time
 echo "running code 63"
 alterparam code = 63
@@ -89,6 +91,7 @@ let vd = v(v1p) - v(v1n)
 meas tran va find vd at=$&ta
 meas tran vb find vd at=$&tb
 let high_end_mv = 1000*(vb - va)/(16*0.25)
+let low_end_mv = $low_end
 
 * expected step 4*k*Cu*(vtrp - vtrn)/Cs1 = 0.262 mV on the schematic
 let step_mv = (high_end_mv - low_end_mv)/63
