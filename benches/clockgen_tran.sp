@@ -114,6 +114,10 @@ Xw_dab dab 0 cparasitic c=5f
 Xw_db db 0 cparasitic c=5f
 Xw_dbb dbb 0 cparasitic c=5f
 
+* restart the step after each clock edge
+.include $ROOT/benches/edge_steps.spice
+Xsteps edge_steps start={period/2} period={period}
+
 .control
 save vdd clk y yb p1 p1b p1d p1db p2 p2b p2d p2db da dab db dbb i(Vdd)
 tran 1n 140.625u 0 20n

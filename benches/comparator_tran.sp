@@ -41,6 +41,10 @@ XPqb mid qb mid well sg13_lv_pmos w=0.15u l=0.13u
 Xw_q q 0 cparasitic c=5f
 Xw_qb qb 0 cparasitic c=5f
 
+* restart the step after each clock edge
+.include $ROOT/benches/edge_steps.spice
+Xsteps edge_steps start={period/2} period={period}
+
 .control
 save vdd clk inp inn q qb i(Vdd)
 tran 1n 140.625u 0 20n

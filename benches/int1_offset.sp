@@ -1,7 +1,9 @@
 int1_offset: first integrator input offset at trim code 32
-.param tclk=15.625u thold=200u
+.param tclk=15.625u thold=120u
 
 * supplies, references and clock
+* At the slow corner the OTA settles about 100 us after the supply ramp, so the
+* clock starts at 120 us.
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vota vdda 0 pwl(0 0 10u {vdd})
 Vrp vrefp 0 {vrefp}
@@ -50,7 +52,13 @@ Xdut vdda 0 inp inn vrefp vrefn vcmi vtrp vtrn vcm t0 t1 t2 t3 t4 t5
 + p1 p1b p2 p2b p1d p1db p2d p2db da dab db dbb ib1 v1p v1n int1
 Xload vdd 0 v1p v1n vrefp vrefn vcmi vcm p1 p1b p2 p2b p1d p1db p2d p2db
 + da dab db dbb ib2 v2p v2n int2
-Xcmp vdd 0 v2p v2n p1 q qb comparator
+
+* The decision comes from the bench, so the comparator is left out. Its kickback
+* reaches v2 alone, and its latch edges took a fifth of the run time.
+
+* restart the step after each clock edge
+.include $ROOT/benches/edge_steps.spice
+Xsteps edge_steps start={thold} period={tclk}
 
 * summing nodes and outputs start at their operating levels
 .ic v(xdut.sump)=0.45 v(xdut.sumn)=0.45 v(v1p)=0.6 v(v1n)=0.6
@@ -59,21 +67,40 @@ Xcmp vdd 0 v2p v2n p1 q qb comparator
 .control
 save v1p v1n
 * keep these equal to the netlist's parameters
-let thold = 200u
+let thold = 120u
 let tclk = 15.625u
-let tstop = thold + 21*tclk
-echo "running 200 us at rest, then 21 cycles"
-tran 50n $&tstop 0 50n uic
+let first = 4
+let last = 8
+let tstop = thold + (last + 1)*tclk
+echo "running 120 us at rest, then nine cycles"
+tran 50n $&tstop 0 200n uic
+rusage time traniter tranpoints
 
-* drift of v1 between the ends of phase 2 in cycles 4 and 20
+* v1 at the end of phase 2 in cycles 4, 6 and 8
+* The decision alternates, so every other cycle carries the same DAC charge and the
+* samples lie on a line whose slope is the offset's share alone. The drift of the
+* first cycles after the hold decays with about 3.5 cycles, so cycle 2 is left out.
 let vd = v(v1p) - v(v1n)
-let ta = thold + 4*tclk + tclk/2 - 100n
-let tb = thold + 20*tclk + tclk/2 - 100n
-meas tran va find vd at=$&ta
-meas tran vb find vd at=$&tb
+let n = 0
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let k = first
+while k <= last
+  let tk = thold + k*tclk + tclk/2 - 100n
+  meas tran vk find vd at=$&tk
+  let n = n + 1
+  let sx = sx + k
+  let sy = sy + vk
+  let sxx = sxx + k*k
+  let sxy = sxy + k*vk
+  let k = k + 2
+end
 
 * v1 gains a1 = Cs1/Cf1 = 1/4 of the input offset each cycle
-let offset_mv = 1000*(vb - va)/(16*0.25)
+let slope = (n*sxy - sx*sy)/(n*sxx - sx*sx)
+let offset_mv = 1000*slope/0.25
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -1,5 +1,5 @@
 int1_step: first integrator settling after a 200 mV output step
-.param tclk=15.625u thold=200u
+.param tclk=15.625u thold=120u
 
 * supplies, references and clock
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -8,6 +8,8 @@ Vrp vrefp 0 {vrefp}
 Vrn vrefn 0 {vrefn}
 
 * hold phase 1 until thold, so the OTA rests before the first kick
+* At the slow corner the OTA tail and output common mode settle about 100 us after
+* the supply ramp, so the hold is 120 us and the resting tail is read over its last 19 us.
 Vck ck 0 pulse({vdd} 0 {thold} 5n 5n {tclk/2-5n} {tclk})
 Rck ck clk 1k
 Xcclk clk 0 cparasitic c=50f
@@ -56,7 +58,13 @@ Xdut vdda 0 inp inn vrefp vrefn vcmi vtrp vtrn vcm t0 t1 t2 t3 t4 t5
 + p1 p1b p2 p2b p1d p1db p2d p2db da dab db dbb ib1dut v1p v1n int1
 Xload vdd 0 v1p v1n vrefp vrefn vcmi vcm p1 p1b p2 p2b p1d p1db p2d p2db
 + da dab db dbb ib2 v2p v2n int2
-Xcmp vdd 0 v2p v2n p1 q qb comparator
+
+* The decision comes from the bench, so the comparator is left out. Its kickback
+* reaches v2 alone, and its latch edges took a fifth of the run time.
+
+* restart the step after each clock edge
+.include $ROOT/benches/edge_steps.spice
+Xsteps edge_steps start={thold} period={tclk}
 
 * summing nodes and outputs start at their operating levels
 .ic v(xdut.sump)=0.45 v(xdut.sumn)=0.45 v(v1p)=0.6 v(v1n)=0.6
@@ -65,11 +73,12 @@ Xcmp vdd 0 v2p v2n p1 q qb comparator
 .control
 save v1p v1n i(vib) @n.xdut.xota.xmpt.nsg13_lv_pmos[ids] @n.xdut.xota.xmptb.nsg13_lv_pmos[ids]
 * keep these equal to the netlist's parameters
-let thold = 200u
+let thold = 120u
 let tclk = 15.625u
-let tstop = thold + 10*tclk
-echo "running 200 us at rest, then ten cycles"
+let tstop = thold + 6*tclk
+echo "running 120 us at rest, then six cycles"
 tran 50n $&tstop 0 50n uic
+rusage time traniter tranpoints
 
 let vd = v(v1p) - v(v1n)
 let tail = abs(@n.xdut.xota.xmpt.nsg13_lv_pmos[ids] + @n.xdut.xota.xmptb.nsg13_lv_pmos[ids])
@@ -82,35 +91,35 @@ meas tran irest avg tail from=$&r0 to=$&r1
 meas tran ibrest avg ib from=$&r0 to=$&r1
 let tail_rest_ratio = irest/(6*ibrest)
 
-* rising step in the phase 2 of cycle 8, falling step in cycle 9
-let k8 = thold + 8*tclk
-let k9 = thold + 9*tclk
-let e8 = k8 + tclk/2 - 100n
-let e9 = k9 + tclk/2 - 100n
-meas tran vstart find vd at=$&k8
-meas tran vfr find vd at=$&e8
-meas tran vff find vd at=$&e9
+* rising step in the phase 2 of cycle 4, falling step in cycle 5
+let kr = thold + 4*tclk
+let kf = thold + 5*tclk
+let er = kr + tclk/2 - 100n
+let ef = kf + tclk/2 - 100n
+meas tran vstart find vd at=$&kr
+meas tran vfr find vd at=$&er
+meas tran vff find vd at=$&ef
 let errr = abs(vd - vfr)
 let errf = abs(vd - vff)
-meas tran tr when errr=1m cross=last from=$&k8 to=$&e8
-meas tran tf when errf=1m cross=last from=$&k9 to=$&e9
-let settle_us = 1e6*(tr - k8)
-if tf - k9 > tr - k8
-  let settle_us = 1e6*(tf - k9)
+meas tran tr when errr=1m cross=last from=$&kr to=$&er
+meas tran tf when errf=1m cross=last from=$&kf to=$&ef
+let settle_us = 1e6*(tr - kr)
+if tf - kf > tr - kr
+  let settle_us = 1e6*(tf - kf)
 end
 
 * expected step +(Cs1/Cf1)*0.8 V = +200 mV
 let step_mv = 1000*(vfr - vstart)
 
 * boost within the kicked phase and its return at the fall of p2
-meas tran ipeak max tail from=$&k8 to=$&e8
+meas tran ipeak max tail from=$&kr to=$&er
 let ihalf = (ipeak + irest)/2
-meas tran tpeak when tail=ihalf rise=1 from=$&k8 to=$&e8
-meas tran iend find tail at=$&e8
+meas tran tpeak when tail=ihalf rise=1 from=$&kr to=$&er
+meas tran iend find tail at=$&er
 let tail_boost = ipeak/irest
 let tail_return = iend/irest
 * boost delay to halfway between rest and peak
-let boost_delay_us = 1e6*(tpeak - k8)
+let boost_delay_us = 1e6*(tpeak - kr)
 let tail_rest_na = 1e9*irest
 let tail_peak_na = 1e9*ipeak
 let ib1_na = 1e9*ibrest

@@ -1,12 +1,6 @@
 modulator_dc: whole modulator at half full scale
 .param tclk=15.625u vin=0.2
 
-* Time steps held to a seventh of the default truncation error. The PSP devices
-* have no voltage limiting, and on a logic edge taken in one long step a Newton
-* iterate ran to -1e8 V, the model returned NaN and ngspice stopped with
-* 'timestep too small'. Shorter steps keep the iterates near the solution.
-.option trtol=1
-
 * supply, references and clock
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vrp vrefp 0 {vrefp}
@@ -47,18 +41,22 @@ Xdut vdd 0 inp inn vrefp vrefn clk t0 t1 t2 t3 t4 t5 y fortrim_dsm
 * decimator input and wire
 Xwy y 0 cparasitic c=10f
 
+* restart the step after each clock edge
+.include $ROOT/benches/edge_steps.spice
+Xsteps edge_steps start=20u period={tclk}
+
 * summing nodes and outputs start at their operating levels
 .ic v(xdut.xint1.sump)=0.45 v(xdut.xint1.sumn)=0.45 v(xdut.v1p)=0.6 v(xdut.v1n)=0.6
 + v(xdut.xint2.sump)=0.45 v(xdut.xint2.sumn)=0.45 v(xdut.v2p)=0.6 v(xdut.v2n)=0.6
 
 .control
 save v(y) i(vdd)
-* 64 settling cycles then 256 measured ones, clock from 20 us
-echo "running 320 cycles"
-tran 100n 5.02m 0 100n uic
-rusage totcputime
+* 16 settling cycles then 256 measured ones, clock from 20 us
+echo "running 272 cycles"
+tran 100n 4.27m 0 100n uic
+rusage time traniter tranpoints
 * analog current over the 256 measured cycles; references and inputs have their own sources
-meas tran isup avg i(vdd) from=1.02m to=5.02m
+meas tran isup avg i(vdd) from=0.27m to=4.27m
 let supply = -1e9*isup
 echo "supply_na = $&supply"
 wrdata y.txt v(y)

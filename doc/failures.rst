@@ -51,6 +51,30 @@ Benches
 
 Cause: each stop is deterministic, so the tt and slow decks were rerun to their stop with ngdebug set, and with a preloaded library (tools/fpetrap.c) that traps the first invalid floating-point operation and prints the device being evaluated and its node voltages. ngspice reported every node as NaN, and the node that it names is only the first node in its list that is not held by a source (clk, inp or t0 in the benches). At tt the first invalid operation was a square root of a negative number inside the PSP model of one device of OTA2's excess mirror (XMNDD4), evaluated with its drain and gate at -1.5e8 V. At the slow corner it was a comparator cross-coupled device (XM4), with its gate resistance node at -6e12 V. Both came on a logic edge: at tt 60 ns after the rising clock, where the non-overlap delay releases p1, and at the slow corner 1.5 ns after the falling clock, where the comparator resets. The sg13_lv PSP devices apply no voltage limiting (psp103.osdi names no limiting function such as pnjlim or fetlim), so a Newton iterate of a step that takes a whole edge at once can run far from the solution, and the model returns NaN there. ngspice then starts each shorter step from the NaN iterate, and cuts the step to 1.25e-19 s before it gives up.
 
-Fix: the modulator_dc deck sets trtol = 1 (default 7), which holds each step to a seventh of the truncation error that the default allows, so edges are taken in shorter steps. Run directly in ngspice with the trap library preloaded, the tt and slow decks then completed all 320 cycles, and no invalid operation was trapped; in the CI run of commit 04ef9d7 all three corners completed, each with a bitstream mean of exactly 0.5. The cost is about 800 time points a clock cycle, against about 520 before. The other benches keep the default. Two other settings ran beside it at tt and at the slow corner, chgtol = 1e-18 and chgtol = 1e-18 with abstol = 1e-14; neither had stopped, nor finished the 5.02 ms, after 72 minutes, when they were ended.
+Fix, first taken: the modulator_dc deck set trtol = 1 (default 7), which holds each step to a seventh of the truncation error that the default allows, so edges are taken in shorter steps. Run directly in ngspice with the trap library preloaded, the tt and slow decks then completed all 320 cycles, and no invalid operation was trapped; in the CI run of commit 04ef9d7 all three corners completed, each with a bitstream mean of exactly 0.5. The cost is about 800 time points a clock cycle, against about 520 before. The other benches kept the default. This fix did not hold, see the next entry. Two other settings ran beside it at tt and at the slow corner, chgtol = 1e-18 and chgtol = 1e-18 with abstol = 1e-14; neither had stopped, nor finished the 5.02 ms, after 72 minutes, when they were ended.
+
+**trtol = 1 did not hold at other inputs.** At the slow corner, modulator_dc with trtol = 1 stopped with 'timestep too small' at vin = 0.148 V at 598.2 µs, 89 ns after a rising clock edge, and at vin = -0.2 V at 1809.06 µs, at a falling clock edge. Breakpoints after every clock edge alone (benches/edge_steps.spice, with trtol at its default) took the first case past 600 µs, but the second stopped at 371.56 µs, 1.5 ns after a falling clock edge, where the steps were already below 1 ns. A short step is therefore no guard by itself.
+
+Cause: the trapped iterates point at the linear solve rather than at the step. A gate node 6e12 V away from the gate that the model ties it to through about 200 Ω cannot come from any current the devices carry, only from a poorly pivoted LU step. The matrix holds conductances from 5 mS (the PSP gate resistors) down to 10 fS (rshunt), and Sparse 1.3 by default accepts a pivot a thousand times smaller than the largest entry of its column (pivrel = 1e-3).
+
+Fix: the spice options carry pivrel = 0.1, and every clocked bench includes the edge breakpoints, which restart the step every 5 ns for 200 ns after each clock edge. trtol is back at its default. The results of each case are listed below. All are schematic runs at seed 1 of the deck that signoff writes, copied and run with ngspice -b, with vin and the stop time changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Earlier result
+     - With pivrel = 0.1 and the breakpoints
+   * - slow, vin = 0.148 V, to 600 µs
+     - stop at 598.2 µs (trtol = 1)
+     - ran through, supply 216.01 nA over 270 to 600 µs
+   * - slow, vin = -0.2 V, to 1812 µs
+     - stop at 1809.06 µs (trtol = 1), stop at 371.56 µs (breakpoints alone)
+     - RESULT_M200
+   * - tt, vin = 0.2 V, to 645 µs
+     - stop at 441.9 µs (no trtol, on the cells of that entry, not rerun)
+     - ran through with the breakpoints alone, supply 327.7 nA over 270 to 645 µs
+
+The int1_offset seeds 11 to 15 of the deck that signoff writes, with the cells as they are now, all ran past 325 µs without the guard, so the stops at 301.6 µs recorded for two seeds outside the fixed ten were not seen again.
 
 **Loose tolerance changes the circuit's current.** A 20-cycle modulator run at reltol = 1e-3 read 1.7 µA of supply current against 0.36 µA at the project's 1e-4, and trap integration at 1e-4 stopped at a clock edge. Every bench keeps gear at reltol = 1e-4.
