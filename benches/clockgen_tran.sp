@@ -121,6 +121,7 @@ Xsteps edge_steps start={period/2} period={period}
 .control
 save vdd clk y yb p1 p1b p1d p1db p2 p2b p2d p2db da dab db dbb i(Vdd)
 tran 1n 140.625u 0 20n
+rusage time traniter tranpoints
 
 let period = 15.625u
 let supply = v(vdd)[0]

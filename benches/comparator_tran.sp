@@ -48,6 +48,7 @@ Xsteps edge_steps start={period/2} period={period}
 .control
 save vdd clk inp inn q qb i(Vdd)
 tran 1n 140.625u 0 20n
+rusage time traniter tranpoints
 
 let period = 15.625u
 let supply = v(vdd)[0]

@@ -51,12 +51,16 @@ Xsteps edge_steps start=20u period={tclk}
 
 .control
 save v(y) i(vdd)
-* 16 settling cycles then 256 measured ones, clock from 20 us
-echo "running 272 cycles"
-tran 100n 4.27m 0 100n uic
+* 40 settling cycles then 256 measured ones, clock from 20 us
+* From the .ic state the bitstream held three ones in four from about cycle 24 at
+* tt, and at the slow corner the OTA settles 100 us after the supply ramp.
+echo "running 296 cycles"
+* Between edges a 300 ns largest step reads the same supply current within 0.2 %
+* as 100 ns, and the breakpoints set the step at the edges.
+tran 100n 4.645m 0 300n uic
 rusage time traniter tranpoints
 * analog current over the 256 measured cycles; references and inputs have their own sources
-meas tran isup avg i(vdd) from=0.27m to=4.27m
+meas tran isup avg i(vdd) from=0.645m to=4.645m
 let supply = -1e9*isup
 echo "supply_na = $&supply"
 wrdata y.txt v(y)

@@ -57,7 +57,7 @@ Fix, first taken: the modulator_dc deck set trtol = 1 (default 7), which holds e
 
 Cause: the trapped iterates point at the linear solve rather than at the step. A gate node 6e12 V away from the gate that the model ties it to through about 200 Ω cannot come from any current the devices carry, only from a poorly pivoted LU step. The matrix holds conductances from 5 mS (the PSP gate resistors) down to 10 fS (rshunt), and Sparse 1.3 by default accepts a pivot a thousand times smaller than the largest entry of its column (pivrel = 1e-3).
 
-Fix: the spice options carry pivrel = 0.1, and every clocked bench includes the edge breakpoints, which restart the step every 5 ns for 200 ns after each clock edge. trtol is back at its default. The results of each case are listed below. All are schematic runs at seed 1 of the deck that signoff writes, copied and run with ngspice -b, with vin and the stop time changed.
+Fix: the spice options carry pivrel = 0.1, and every clocked bench includes the edge breakpoints, which restart the step every 5 ns for 200 ns after each clock edge. trtol is back at its default. bias_start has no clock and takes the pivot threshold alone; its rows at tt read as before (ib1 9.99 nA, bias_dip 0.041 nA). The results of each case are listed below. All are schematic runs at seed 1 of the deck that signoff writes, copied and run with ngspice -b, with vin and the stop time changed.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +70,47 @@ Fix: the spice options carry pivrel = 0.1, and every clocked bench includes the 
      - ran through, supply 216.01 nA over 270 to 600 µs
    * - slow, vin = -0.2 V, to 1812 µs
      - stop at 1809.06 µs (trtol = 1), stop at 371.56 µs (breakpoints alone)
-     - RESULT_M200
+     - ran through, supply 210.72 nA over 270 to 1812 µs
    * - tt, vin = 0.2 V, to 645 µs
      - stop at 441.9 µs (no trtol, on the cells of that entry, not rerun)
      - ran through with the breakpoints alone, supply 327.7 nA over 270 to 645 µs
 
 The int1_offset seeds 11 to 15 of the deck that signoff writes, with the cells as they are now, all ran past 325 µs without the guard, so the stops at 301.6 µs recorded for two seeds outside the fixed ten were not seen again.
+
+**Benches over their run-time budget.** int1_offset and int1_step carried the whole chain through a 200 µs hold at a 50 ns largest step, and modulator_dc ran 64 settling cycles at trtol = 1. The hold is now 120 µs, because at the slow corner the OTA tail and output common mode settle about 100 µs after the supply ramp (ib1 within 0.2 % by 40 µs). int1_offset fits a line to v1 at the end of phase 2 in cycles 4, 6 and 8 at a 200 ns largest step. The first cycles after the hold add a drift that decays with about 3.5 cycles, so cycle 2 is left out. int1_step kicks in cycles 4 and 5. Neither bench holds the comparator, whose decision the bench drives. modulator_dc settles for 40 cycles at a 300 ns largest step. CPU times on one thread, schematic, on a shared machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+     - Figures, before and after
+   * - int1_offset, tt, seeds 1 to 3
+     - about 380 s
+     - 123 to 127 s
+     - -5.950, 0.474, 1.262 mV and -5.937, 0.499, 1.284 mV
+   * - int1_step, slow
+     - about 210 s
+     - 139 s
+     - settle_us 4.83 and 4.85, tail_boost 2.48 and 2.47, boost_delay_us 0.79 and 0.83
+   * - int1_step, tt and fast
+     - not rerun
+     - 138 s and 120 s
+     - settle_us 3.11 and 1.70, tail_rest_ratio 0.92 and 1.00, tail_boost 2.53 and 2.33
+   * - modulator_dc, tt, 40 cycles
+     - not rerun (3,700 iterations a cycle)
+     - 13.7 s and 3,030 iterations a cycle
+     - supply 327.7 nA (100 ns step) and 328.2 nA (300 ns) over 270 to 645 µs
+   * - clockgen_tran, tt
+     - 66 s
+     - 68 s
+     - nonoverlap_ns 31.03 and 31.11, lag_ns 30.20 and 30.25
+   * - comparator_tran, tt
+     - 6.7 s
+     - 8.7 s
+     - resolve_ns 1.078 and 1.078, comparator_na 3.43 and 3.43
+
+modulator_dc extrapolates to 68 CPU minutes a corner at 296 cycles on this machine, where one Newton iteration took 4.5 ms against the 3.1 ms of the machine that gave 62 minutes before. Counted in iterations it is 0.9 million against 1.18 million, about 46 minutes on that machine, so it still misses its 40-minute budget. int1_offset also misses its 90 s. Because 89 % of the time is the PSP model's evaluation, a further cut needs fewer time points at the edges, and the tolerances that set them have not been changed.
 
 **Loose tolerance changes the circuit's current.** A 20-cycle modulator run at reltol = 1e-3 read 1.7 µA of supply current against 0.36 µA at the project's 1e-4, and trap integration at 1e-4 stopped at a clock edge. Every bench keeps gear at reltol = 1e-4.
