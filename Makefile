@@ -3,7 +3,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: help test unit signoff sim-tt clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: help test unit layout signoff sim-tt clean
 
 help: ## List the targets
 	@grep -E '^[a-z-]+:.*## ' Makefile | sed 's/:.*## /\t/'
@@ -13,7 +15,15 @@ test: unit signoff ## Run the Python tests, then signoff on every configuration
 unit: ## Run the Python tests
 	python3 -m pytest -q tests
 
-signoff: ## Run signoff on every configuration in signoff/
+layout: ## Draw the first integrator and its OTA in Magic, GDS in build/layout
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && printf 'source ../../layout/int1.tcl\nquit -noprompt\n' | \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1
+	@grep -E '^(ota|int1):' build/layout/magic.log
+	@test -s build/layout/ota.gds && test -s build/layout/int1.gds || \
+	  { grep -iE 'error|wrong|invalid' build/layout/magic.log | head -20; exit 1; }
+
+signoff: layout ## Run signoff on every configuration in signoff/
 	@for config in $(RUNS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

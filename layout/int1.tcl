@@ -1,0 +1,203 @@
+# First integrator layout
+
+set here [file dirname [file normalize [info script]]]
+source $here/place.tcl
+source $here/ota.tcl
+set out [file normalize $here/../build/layout]
+
+load int1 -silent
+set devices 0
+
+# Bus tracks, trim nets at the bottom and the Cs1 right plates at the top
+set tracks {
+    bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 tbp tap tan tbn
+    t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vtrp vtrn tp tn
+    p1 p1b p2 p2b p1d p1db p2d p2db da dab db dbb
+    inp inn vrefp vrefn lp ln vcmi vss vdd
+    ib vcm outp outn sump sumn rp rn
+}
+set bus 5.0
+set bustop [bus_start $bus $tracks]
+
+# Place the OTA below the bus
+load ota
+select top cell
+set bb [box values]
+load int1
+set oy [expr {$bus - 1.0 - ([lindex $bb 3] - [lindex $bb 1])}]
+box 0um ${oy}um 0um ${oy}um
+getcell ota
+identify xota
+select clear
+set ota_dx [expr {0.0 - [lindex $bb 0]}]
+set ota_dy [expr {$oy - [lindex $bb 1]}]
+set otanets {vdd vdd vss vss inp sumn inn sump outp outp outn outn vocm vcm ib ib}
+foreach {port net} $otanets {
+    lassign [dict get $ota_pins $port] px py
+    stub [expr {$px + $ota_dx}] [expr {$py + $ota_dy}] $net metal4
+}
+set x [expr {[lindex $bb 2] - [lindex $bb 0] + 10.0}]
+
+# Cs1, Cf1 and Ca, 10 um pitch in four rows
+# Cs1 is common centroid with a dummy ring, and Cf1 is a checkerboard.
+set cs {
+    {D D D D D D}
+    {D P N N P D}
+    {D N P P N D}
+    {D D D D D D}
+}
+for {set r 0} {$r < 4} {incr r} {
+    set y [expr {-10.0 * $r}]
+    for {set c 0} {$c < 16} {incr c} {
+        set cx [expr {$x + 10.0 * $c}]
+        if {$c < 6} {
+            set kind [lindex $cs $r $c]
+        } elseif {$c < 14} {
+            set kind [expr {($r + $c) % 2 ? "FN" : "FP"}]
+        } elseif {$c == 14} {
+            set kind D
+        } else {
+            set kind [lindex {- AP AN -} $r]
+        }
+        switch $kind {
+            D  { mim int1 $cx $y 5.72 $r vss vss }
+            P  { mim int1 $cx $y 5.72 $r lp rp }
+            N  { mim int1 $cx $y 5.72 $r ln rn }
+            FP { mim int1 $cx $y 5.72 $r outp sump }
+            FN { mim int1 $cx $y 5.72 $r outn sumn }
+            AP { mim int1 $cx $y 3.6 $r tp rp }
+            AN { mim int1 $cx $y 3.6 $r tn rn }
+        }
+    }
+}
+set x [expr {$x + 160.0}]
+
+# Switches
+# Name, d, gate, s for each transmission gate: NMOS gate, then PMOS gate.
+set gates {
+    cm_p vcmi p1 p1b rp      sm_p rp p2 p2b sump
+    cm_n vcmi p1 p1b rn      sm_n rn p2 p2b sumn
+    in_p inp p1d p1db lp     in_n inn p1d p1db ln
+    ra_p vrefp da dab lp     ra_n vrefn da dab ln
+    rb_p vrefn db dbb lp     rb_n vrefp db dbb ln
+    tr_p vcmi p1 p1b tp      tr_n vcmi p1 p1b tn
+    ta1_p vtrp p1d p1db tap  ta2_p vtrn p2d p2db tap
+    tb1_p vtrn p1d p1db tbp  tb2_p vtrp p2d p2db tbp
+    ta1_n vtrp p1d p1db tan  ta2_n vtrn p2d p2db tan
+    tb1_n vtrn p1d p1db tbn  tb2_n vtrp p2d p2db tbn
+}
+for {set i 0} {$i < 6} {incr i} {
+    lappend gates sa${i}_p bp$i t$i tb$i tap  sb${i}_p bp$i tb$i t$i tbp
+    lappend gates sa${i}_n bn$i t$i tb$i tbn  sb${i}_n bn$i tb$i t$i tan
+}
+set ring {}
+set trim {}
+foreach {name d gn gp s} $gates {
+    set list [expr {[string match {[cs]m_*} $name] || [string match {[ir][nab]_*} $name] ? "ring" : "trim"}]
+    lappend $list [list n $d $gn $s] [list p $d $gp $s]
+}
+for {set i 0} {$i < 6} {incr i} {
+    lappend trim [list n tb$i t$i vss i] [list p tb$i t$i vdd i]
+}
+foreach group {ring trim} {
+    foreach kind {n p} {
+        set items {}
+        foreach entry [set $group] {
+            lassign $entry k d g s inverter
+            if {$k ne $kind} continue
+            if {$inverter eq "i"} {
+                lappend items [list $d $g $s 0.15 1 1]
+            } else {
+                lappend items [list $d $g $s 0.3 0.5 1]
+            }
+        }
+        section int1 $kind $items
+    }
+}
+set x [expr {$x + 5.0}]
+
+# Trim unit, hand-painted because the generator clamps cap_cmim to 2 um
+proc trim_unit {x y} {
+    rect metal5 [expr {$x - 1.4}] [expr {$y - 1.175}] [expr {$x + 1.4}] [expr {$y + 1.175}]
+    rect mimcc [expr {$x - 0.57}] [expr {$y - 0.575}] [expr {$x + 0.57}] [expr {$y + 0.575}]
+    rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}
+
+# Trim arrays, 4 by 16 units a side inside a dummy ring
+# Units are paired through the array centre, and the pairs nearest the
+# centre take the smallest bits, so every bit is common centroid.
+set pairs {}
+for {set r 0} {$r < 2} {incr r} {
+    for {set c 0} {$c < 16} {incr c} {
+        lappend pairs [list [expr {hypot($r - 1.5, $c - 7.5)}] $r $c]
+    }
+}
+set pairs [lsort -real -index 0 $pairs]
+set owner {}
+set k 0
+foreach {bit count} {0 1 1 1 2 2 3 4 4 8 5 16} {
+    for {set n 0} {$n < $count} {incr n} {
+        lassign [lindex $pairs $k] -> r c
+        if {$bit == 0} {
+            dict set owner $r,$c 0
+            dict set owner [expr {3 - $r}],[expr {15 - $c}] f
+        } else {
+            dict set owner $r,$c $bit
+            dict set owner [expr {3 - $r}],[expr {15 - $c}] $bit
+        }
+        incr k
+    }
+}
+
+foreach {side top fixed} {p tp tbp n tn tan} {
+    set x0 $x
+    set y0 0.0
+    for {set r 0} {$r < 6} {incr r} {
+        for {set c 0} {$c < 18} {incr c} {
+            trim_unit [expr {$x0 + 4.0 * $c}] [expr {$y0 - 3.3 * $r}]
+        }
+    }
+
+    # Dummy ring, one net with both plates on vss
+    set xl [expr {$x0 - 1.4}]
+    set xr [expr {$x0 + 68.0 + 1.4}]
+    foreach r {0 5} {
+        set y [expr {$y0 - 3.3 * $r}]
+        rect metal5 $xl [expr {$y - 1.175}] $xr [expr {$y + 1.175}]
+        rect metal6 [expr {$x0 - 0.82}] [expr {$y - 0.82}] [expr {$x0 + 68.82}] [expr {$y + 0.82}]
+    }
+    foreach c {0 17} {
+        set cx [expr {$x0 + 4.0 * $c}]
+        rect metal5 [expr {$cx - 1.4}] [expr {$y0 - 17.675}] [expr {$cx + 1.4}] [expr {$y0 + 1.175}]
+        rect metal6 [expr {$cx - 0.82}] [expr {$y0 - 17.32}] [expr {$cx + 0.82}] [expr {$y0 + 0.82}]
+    }
+    rect via5 [expr {$x0 + 2.0 - 0.31}] [expr {$y0 - 0.31}] [expr {$x0 + 2.0 + 0.31}] [expr {$y0 + 0.31}]
+    stub [expr {$x0 + 18.0}] $y0 vss metal5
+
+    # Active rows, top plates joined along each row
+    for {set ar 0} {$ar < 4} {incr ar} {
+        set y [expr {$y0 - 3.3 * ($ar + 1)}]
+        rect metal6 [expr {$x0 + 4.0 - 0.82}] [expr {$y - 0.82}] [expr {$x0 + 64.82}] [expr {$y + 0.82}]
+        set gx [expr {$x0 + 4.0 * (2 + 4 * $ar) + 2.0}]
+        rect metal5 [expr {$gx - 0.31}] [expr {$y - 0.75}] [expr {$gx + 0.31}] [expr {$y + 0.31}]
+        rect via5 [expr {$gx - 0.31}] [expr {$y - 0.31}] [expr {$gx + 0.31}] [expr {$y + 0.31}]
+        stub $gx [expr {$y - 0.55}] $top metal5
+        for {set ac 0} {$ac < 16} {incr ac} {
+            set bit [dict get $owner $ar,$ac]
+            set net [expr {$bit eq "f" ? $fixed : "b$side$bit"}]
+            set cx [expr {$x0 + 4.0 * ($ac + 1)}]
+            stub [expr {$cx - 0.9 + 0.6 * $ar}] [expr {$y - 0.875}] $net metal5
+        }
+    }
+    set x [expr {$x0 + 80.0}]
+}
+
+# Tracks and ports
+bus_finish {vdd vss inp inn vrefp vrefn vcmi vtrp vtrn vcm t0 t1 t2 t3 t4 t5
+    p1 p1b p2 p2b p1d p1db p2d p2db da dab db dbb ib outp outn}
+
+puts "int1: $devices devices"
+file mkdir $out
+select top cell
+gds write $out/int1.gds
+puts "int1: wrote $out/int1.gds"

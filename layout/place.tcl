@@ -1,0 +1,204 @@
+# Placement and bus procs
+
+# Set the bus: one Metal4 track a net, upward from y0 at 0.5 um pitch
+proc bus_start {y0 nets} {
+    global track reach
+    array unset track
+    array unset reach
+    set y $y0
+    foreach net $nets {
+        set track($net) $y
+        set y [expr {$y + 0.5}]
+    }
+    return $y
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Run a Metal3 stub from (x, y) to the track of net
+# from names the layer already drawn at (x, y): metal1 to metal5.
+proc stub {x y net {from metal2}} {
+    global track reach
+    if {![info exists track($net)]} { error "no track for $net" }
+    set t $track($net)
+    switch $from {
+        metal2 { cut via2 $x $y }
+        metal1 {
+            cut via1 $x $y
+            rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            cut via2 $x $y
+        }
+        metal4 { cut via3 $x $y }
+        metal5 {
+            cut via4 $x $y
+            rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            cut via3 $x $y
+        }
+    }
+    set lo [expr {min($y, $t) - 0.145}]
+    set hi [expr {max($y, $t) + 0.145}]
+    rect metal3 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    cut via3 $x $t
+    lappend reach($net) $x
+}
+
+# Reach a track to x without a stub
+proc pin {x net} {
+    global reach
+    lappend reach($net) $x
+}
+
+# Paint every track over the span of its stubs, and label the ports
+proc bus_finish {ports} {
+    global track reach
+    foreach net [array names reach] {
+        set xs [lsort -real $reach($net)]
+        set x1 [expr {[lindex $xs 0] - 0.15}]
+        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 1.0)}]
+        set y $track($net)
+        rect metal4 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    }
+    set index 1
+    foreach net $ports {
+        if {![info exists reach($net)]} { error "port $net has no track" }
+        set x [lindex [lsort -real $reach($net)] 0]
+        set y $track($net)
+        box ${x}um ${y}um ${x}um ${y}um
+        label $net c metal4
+        port make $index
+        incr index
+    }
+}
+
+# Place a kit MOS with its left edge at x and its centre at y, run its
+# terminals to the bus, and return its right edge
+# nf fingers of w each. Drains and sources alternate from the left, and every
+# gate finger is taken from its top contact.
+proc mos {top type x y w l nf d g s} {
+    global devices kit
+    set key "$type $w $l $nf"
+    if {![info exists kit($key)]} {
+        # move the gate contacts of a narrow device out, because the kit's
+        # spacing leaves their Metal1 too close to the drain and source (M1.b)
+        set reach [expr {$w < 0.3 ? 0.27 : $w < 0.5 ? 0.24 : 0.22}]
+        box 0 0 0 0
+        magic::gencell sg13g2::$type dev w $w l $l nf $nf gate_to_polycont $reach
+        set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
+        delete
+        load $cell
+        select top cell
+        set bb [box values]
+        set names [expr {$nf == 1 ? {D S G} : {D0 S1 G0}}]
+        set at {}
+        foreach name $names {
+            findlabel $name
+            lappend at [lrange [box values] 0 1]
+        }
+        load $top
+        set kit($key) [list $cell $bb {*}$at]
+    }
+    lassign $kit($key) cell bb dpos spos gpos
+    lassign $bb x1 y1 x2 y2
+    set ox [expr {$x - $x1}]
+    set oy [expr {$y - ($y1 + $y2) / 2.0}]
+    box [expr {$ox + $x1}]um [expr {$oy + $y1}]um [expr {$ox + $x1}]um [expr {$oy + $y1}]um
+    getcell $cell
+    identify m[incr devices]
+    select clear
+
+    set pitch [expr {[lindex $spos 0] - [lindex $dpos 0]}]
+    set y0 [expr {$oy + [lindex $dpos 1]}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [expr {$k % 2 ? $s : $d}]
+        set xs [expr {$ox + [lindex $dpos 0] + $k * $pitch}]
+        stub $xs $y0 $net
+        # widen the outer pads outward to their minimum areas
+        if {$k == 0 || $k == $nf} {
+            set out [expr {$k == 0 ? -1 : 1}]
+            rect metal1 [expr {min($xs, $xs + $out * 0.3)}] [expr {$y0 - 0.105}] \
+                [expr {max($xs, $xs + $out * 0.3)}] [expr {$y0 + 0.105}]
+            rect metal2 [expr {min($xs - $out * 0.1, $xs + $out * 0.42)}] [expr {$y0 - 0.145}] \
+                [expr {max($xs - $out * 0.1, $xs + $out * 0.42)}] [expr {$y0 + 0.145}]
+        }
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}]
+        set yg [expr {$oy + [lindex $gpos 1]}]
+        stub $xg $yg $g
+        rect metal2 [expr {$xg - 0.14}] [expr {$yg - 0.145}] [expr {$xg + 0.14}] [expr {$yg + 0.45}]
+        set yb [expr {2 * $y0 - $yg}]
+        rect metal2 [expr {$xg - 0.14}] [expr {$yb - 0.45}] [expr {$xg + 0.14}] [expr {$yb + 0.145}]
+    }
+    return [expr {$x + $x2 - $x1}]
+}
+
+# Draw a tap strip under a row section and run it to the bus
+proc tap {kind x1 x2 y net} {
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $cont [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
+    stub [expr {$x1 + 0.4}] $y $net metal1
+}
+
+# Place a kit MIM unit centred at (x, y) with taps in slot
+# The bottom plate is tapped in its lower margin, and the top plate through a
+# TopMetal1 tab that drops below the plate onto a Metal5 island.
+proc mim {top x y side slot bottom topnet} {
+    global kit devices
+    set key "cap_cmim $side"
+    if {![info exists kit($key)]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::cap_cmim dev w $side l $side wmin 1.14 lmin 1.14
+        set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
+        delete
+        set kit($key) $cell
+    }
+    set half [expr {$side / 2.0}]
+    set plate [expr {$half + 0.6}]
+    box [expr {$x - $plate}]um [expr {$y - $plate}]um [expr {$x - $plate}]um [expr {$y - $plate}]um
+    getcell $kit($key)
+    identify c[incr devices]
+    select clear
+
+    stub [expr {$x - $half + 0.25 + 0.45 * $slot}] [expr {$y - $half - 0.3}] $bottom metal5
+
+    set xi [expr {$x + 0.1 + 0.45 * $slot}]
+    set yi [expr {$y - $plate - 0.56}]
+    rect metal6 [expr {$xi - 0.82}] [expr {$yi - 0.82}] [expr {$xi + 0.82}] [expr {$y + $half - 0.2}]
+    rect metal5 [expr {$xi - 0.31}] [expr {$yi - 0.75}] [expr {$xi + 0.31}] [expr {$yi + 0.31}]
+    rect via5 [expr {$xi - 0.31}] [expr {$yi - 0.31}] [expr {$xi + 0.31}] [expr {$yi + 0.31}]
+    stub $xi [expr {$yi - 0.55}] $topnet metal5
+}
+
+# Place one section of NMOS or PMOS from x, with its tap strip below it
+# Every item is drain, gate, source, w, l and fingers. The sections sit side
+# by side, so that no two stubs share a column.
+proc section {top kind items {body ""}} {
+    global x
+    if {$body eq ""} { set body [expr {$kind eq "n" ? "vss" : "vdd"}] }
+    set first $x
+    set type sg13_lv_${kind}mos
+    set low 0.0
+    foreach item $items {
+        lassign $item d g s w l nf
+        set x [expr {[mos $top $type $x 0.0 $w $l $nf $d $g $s] + 1.2}]
+        set low [expr {min($low, -$w / 2.0 / 1.0 - 0.5)}]
+    }
+    set ytap [expr {$low - 1.1}]
+    if {$kind eq "n"} {
+        tap p [expr {$first - 1.5}] $x $ytap $body
+    } else {
+        rect nwell [expr {$first - 2.0}] [expr {$ytap - 0.6}] [expr {$x + 0.5}] [expr {-$low + 0.6}]
+        tap n [expr {$first - 1.5}] $x $ytap $body
+    }
+    set x [expr {$x + 4.0}]
+}
