@@ -8,15 +8,17 @@ set out [file normalize $here/../build/layout]
 load int1 -silent
 set devices 0
 
-# Bus tracks, trim nets at the bottom and the Cs1 right plates at the top
+# Bus tracks, the capacitor plates lowest for short stubs
+# The trim bottom plates run only over the trim switches and arrays, clear of
+# rp and rn, which end at the Cs1 switches.
 set tracks {
+    sump sumn outp outn rp rn lp ln tp tn
     bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 tbp tap tan tbn
-    t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vtrp vtrn tp tn
+    t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vtrp vtrn
     p1 p1b p2 p2b p1d p1db p2d p2db da dab db dbb
-    inp inn vrefp vrefn lp ln vcmi vss vdd
-    ib vcm outp outn sump sumn rp rn
+    inp inn vrefp vrefn vcmi vss vdd ib vcm
 }
-set bus 5.0
+set bus 6.0
 set bustop [bus_start $bus $tracks]
 
 # Place the OTA below the bus
@@ -38,39 +40,29 @@ foreach {port net} $otanets {
 }
 set x [expr {[lindex $bb 2] - [lindex $bb 0] + 10.0}]
 
-# Cs1, Cf1 and Ca, 10 um pitch in four rows
-# Cs1 is common centroid with a dummy ring, and Cf1 is a checkerboard.
-set cs {
-    {D D D D D D}
-    {D P N N P D}
-    {D N P P N D}
-    {D D D D D D}
-}
-for {set r 0} {$r < 4} {incr r} {
-    set y [expr {-10.0 * $r}]
-    for {set c 0} {$c < 16} {incr c} {
-        set cx [expr {$x + 10.0 * $c}]
-        if {$c < 6} {
-            set kind [lindex $cs $r $c]
-        } elseif {$c < 14} {
-            set kind [expr {($r + $c) % 2 ? "FN" : "FP"}]
-        } elseif {$c == 14} {
-            set kind D
-        } else {
-            set kind [lindex {- AP AN -} $r]
-        }
-        switch $kind {
-            D  { mim int1 $cx $y 5.72 $r vss vss }
-            P  { mim int1 $cx $y 5.72 $r lp rp }
-            N  { mim int1 $cx $y 5.72 $r ln rn }
-            FP { mim int1 $cx $y 5.72 $r outp sump }
-            FN { mim int1 $cx $y 5.72 $r outn sumn }
-            AP { mim int1 $cx $y 3.6 $r tp rp }
-            AN { mim int1 $cx $y 3.6 $r tn rn }
-        }
+# Cs1 and Cf1, 10 um pitch in four rows, every column of one net
+# Cs1 columns are D P N N P D inside dummy rows, and Cf1 columns P N N P P N N P.
+set y1 -10.0
+set cx $x
+foreach kind {D P N N P D} {
+    mim int1 $cx 0.0 1 5.72 0 vss vss
+    switch $kind {
+        D { mim int1 $cx $y1 2 5.72 1 vss vss }
+        P { mim int1 $cx $y1 2 5.72 1 lp rp }
+        N { mim int1 $cx $y1 2 5.72 1 ln rn }
     }
+    mim int1 $cx -30.0 1 5.72 2 vss vss
+    set cx [expr {$cx + 10.0}]
 }
-set x [expr {$x + 160.0}]
+foreach kind {P N N P P N N P D} {
+    switch $kind {
+        P { mim int1 $cx 0.0 4 5.72 0 outp sump }
+        N { mim int1 $cx 0.0 4 5.72 0 outn sumn }
+        D { mim int1 $cx 0.0 4 5.72 0 vss vss }
+    }
+    set cx [expr {$cx + 10.0}]
+}
+set x $cx
 
 # Switches
 # Name, d, gate, s for each transmission gate: NMOS gate, then PMOS gate.
@@ -112,6 +104,14 @@ foreach group {ring trim} {
             }
         }
         section int1 $kind $items
+    }
+
+    # Ca between the Cs1 switches and the trim, which keeps node T short
+    if {$group eq "ring"} {
+        set x [expr {$x + 4.0}]
+        mim int1 $x $y1 1 3.6 0 tp rp
+        mim int1 $x -20.0 1 3.6 1 tn rn
+        set x [expr {$x + 8.0}]
     }
 }
 set x [expr {$x + 5.0}]

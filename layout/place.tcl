@@ -1,14 +1,18 @@
 # Placement and bus procs
 
-# Set the bus: one Metal4 track a net, upward from y0 at 0.5 um pitch
+# Set the bus: one Metal4 track a net, upward from y0 at 1 um pitch
+# A vss shield runs between every two tracks, because long neighbours on a
+# 0.3 um gap coupled by tens of femtofarads (sump to sumn had 270 fF).
 proc bus_start {y0 nets} {
-    global track reach
+    global track reach shields
     array unset track
     array unset reach
+    set shields {}
     set y $y0
     foreach net $nets {
         set track($net) $y
-        set y [expr {$y + 0.5}]
+        lappend shields [expr {$y + 0.5}]
+        set y [expr {$y + 1.0}]
     }
     return $y
 }
@@ -57,7 +61,28 @@ proc pin {x net} {
 
 # Paint every track over the span of its stubs, and label the ports
 proc bus_finish {ports} {
-    global track reach
+    global track reach shields
+    set left 1e9
+    set right -1e9
+    foreach net [array names reach] {
+        foreach x $reach($net) {
+            set left [expr {min($left, $x)}]
+            set right [expr {max($right, $x)}]
+        }
+    }
+
+    # Tie the shields and the vss track together at the left end
+    set strap [expr {$left - 1.0}]
+    foreach y [concat $shields $track(vss)] {
+        cut via3 $strap $y
+    }
+    rect metal3 [expr {$strap - 0.1}] [expr {$track(vss) - 0.145}] [expr {$strap + 0.1}] [expr {[lindex $shields end] + 0.145}]
+    rect metal3 [expr {$strap - 0.1}] [expr {[lindex $shields 0] - 0.145}] [expr {$strap + 0.1}] [expr {$track(vss) + 0.145}]
+    foreach y $shields {
+        rect metal4 [expr {$strap - 0.15}] [expr {$y - 0.1}] [expr {$right + 0.15}] [expr {$y + 0.1}]
+    }
+    lappend reach(vss) $strap
+
     foreach net [array names reach] {
         set xs [lsort -real $reach($net)]
         set x1 [expr {[lindex $xs 0] - 0.15}]
@@ -149,10 +174,12 @@ proc tap {kind x1 x2 y net} {
     stub [expr {$x1 + 0.4}] $y $net metal1
 }
 
-# Place a kit MIM unit centred at (x, y) with taps in slot
-# The bottom plate is tapped in its lower margin, and the top plate through a
-# TopMetal1 tab that drops below the plate onto a Metal5 island.
-proc mim {top x y side slot bottom topnet} {
+# Place a column of n kit MIM units from (x, y) downward at 10 um pitch
+# The plates of the column are joined, and both are tapped above its top unit:
+# the bottom plate in its upper margin, and the top plate through a TopMetal1
+# tab that rises onto a Metal5 island. slot shifts the taps, so that columns
+# stacked in one place never share a stub.
+proc mim {top x y n side slot bottom topnet} {
     global kit devices
     set key "cap_cmim $side"
     if {![info exists kit($key)]} {
@@ -164,19 +191,27 @@ proc mim {top x y side slot bottom topnet} {
     }
     set half [expr {$side / 2.0}]
     set plate [expr {$half + 0.6}]
-    box [expr {$x - $plate}]um [expr {$y - $plate}]um [expr {$x - $plate}]um [expr {$y - $plate}]um
-    getcell $kit($key)
-    identify c[incr devices]
-    select clear
+    for {set i 0} {$i < $n} {incr i} {
+        set yi [expr {$y - 10.0 * $i}]
+        box [expr {$x - $plate}]um [expr {$yi - $plate}]um [expr {$x - $plate}]um [expr {$yi - $plate}]um
+        getcell $kit($key)
+        identify c[incr devices]
+        select clear
+    }
+    set low [expr {$y - 10.0 * ($n - 1)}]
+    if {$n > 1} {
+        rect metal5 [expr {$x - $plate}] [expr {$low - $plate}] [expr {$x - $plate + 0.5}] [expr {$y + $plate}]
+        rect metal6 [expr {$x + 0.3 - 0.82}] $low [expr {$x + 0.3 + 0.82}] $y
+    }
 
-    stub [expr {$x - $half + 0.25 + 0.45 * $slot}] [expr {$y - $half - 0.3}] $bottom metal5
+    stub [expr {$x - $half + 0.25 + 0.45 * $slot}] [expr {$y + $half + 0.3}] $bottom metal5
 
     set xi [expr {$x + 0.1 + 0.45 * $slot}]
-    set yi [expr {$y - $plate - 0.56}]
-    rect metal6 [expr {$xi - 0.82}] [expr {$yi - 0.82}] [expr {$xi + 0.82}] [expr {$y + $half - 0.2}]
-    rect metal5 [expr {$xi - 0.31}] [expr {$yi - 0.75}] [expr {$xi + 0.31}] [expr {$yi + 0.31}]
+    set yi [expr {$y + $plate + 0.56}]
+    rect metal6 [expr {$xi - 0.82}] [expr {$y - $half + 0.2}] [expr {$xi + 0.82}] [expr {$yi + 0.82}]
+    rect metal5 [expr {$xi - 0.31}] [expr {$yi - 0.31}] [expr {$xi + 0.31}] [expr {$yi + 0.75}]
     rect via5 [expr {$xi - 0.31}] [expr {$yi - 0.31}] [expr {$xi + 0.31}] [expr {$yi + 0.31}]
-    stub $xi [expr {$yi - 0.55}] $topnet metal5
+    stub $xi [expr {$yi + 0.55}] $topnet metal5
 }
 
 # Place one section of NMOS or PMOS from x, with its tap strip below it
