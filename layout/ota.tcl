@@ -113,7 +113,7 @@ set tall 0.0
 foreach {name kind d g s w l nf} $ota_devices {
     set tall [expr {max($tall, double($w) / $nf)}]
 }
-bus_start [expr {$tall / 2.0 + 1.5}] $nets
+set bustop [bus_start [expr {$tall / 2.0 + 1.5}] $nets]
 
 # Expand a row into section items
 # Every finger is a unit of its own, which keeps each pad on the outside
@@ -146,11 +146,19 @@ proc ota_items {row kind} {
     return $items
 }
 
-# Place the sections, MPDC in a well of its own on detect
+# NMOS below the bus and PMOS above it, MPDC in a well of its own on detect
 set x 2.0
 section ota n [ota_items $ota_nrow n]
-section ota p [ota_items $ota_prow p]
-section ota p [ota_items MPDC p] detect
+set nend $x
+set tallp 0.0
+foreach {name kind d g s w l nf} $ota_devices {
+    if {$kind eq "p"} { set tallp [expr {max($tallp, double($w) / $nf)}] }
+}
+set yp [expr {$bustop + $tallp / 2.0 + 1.0}]
+set x 2.0
+section ota p [ota_items $ota_prow p] "" $yp 1
+section ota p [ota_items MPDC p] detect $yp 1
+set x [expr {max($x, $nend)}]
 
 # Run the ports out to columns at the right edge
 set ota_pins {}

@@ -8,6 +8,7 @@ proc bus_start {y0 nets} {
     array unset track
     array unset reach
     set shields {}
+    set ::stubs {}
     set y $y0
     foreach net $nets {
         set track($net) $y
@@ -51,6 +52,22 @@ proc stub {x y net {from metal2}} {
     rect metal3 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
     cut via3 $x $t
     lappend reach($net) $x
+    lappend ::stubs [list $x $lo $hi $net]
+}
+
+# Tell whether a stub from (x, y) to the track of net would clear every
+# stub of another net
+proc clear {x y net} {
+    global track
+    set t $track($net)
+    set lo [expr {min($y, $t) - 0.145}]
+    set hi [expr {max($y, $t) + 0.145}]
+    foreach old $::stubs {
+        lassign $old ox olo ohi onet
+        if {$onet eq $net} continue
+        if {abs($ox - $x) < 0.45 && $lo < $ohi + 0.25 && $olo < $hi + 0.25} { return 0 }
+    }
+    return 1
 }
 
 # Reach a track to x without a stub
@@ -131,14 +148,28 @@ proc mos {top type x y w l nf d g s} {
     }
     lassign $kit($key) cell bb dpos spos gpos
     lassign $bb x1 y1 x2 y2
-    set ox [expr {$x - $x1}]
     set oy [expr {$y - ($y1 + $y2) / 2.0}]
+    set pitch [expr {[lindex $spos 0] - [lindex $dpos 0]}]
+
+    # move right until no stub meets one from the other row
+    for {set try 0} {$try < 200} {incr try} {
+        set ox [expr {$x - $x1}]
+        set fits 1
+        for {set k 0} {$k <= $nf && $fits} {incr k} {
+            set net [expr {$k % 2 ? $s : $d}]
+            set fits [clear [expr {$ox + [lindex $dpos 0] + $k * $pitch}] [expr {$oy + [lindex $dpos 1]}] $net]
+        }
+        for {set k 0} {$k < $nf && $fits} {incr k} {
+            set fits [clear [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}] [expr {$oy + [lindex $gpos 1]}] $g]
+        }
+        if {$fits} break
+        set x [expr {$x + 0.5}]
+    }
     box [expr {$ox + $x1}]um [expr {$oy + $y1}]um [expr {$ox + $x1}]um [expr {$oy + $y1}]um
     getcell $cell
     identify m[incr devices]
     select clear
 
-    set pitch [expr {[lindex $spos 0] - [lindex $dpos 0]}]
     set y0 [expr {$oy + [lindex $dpos 1]}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $s : $d}]
@@ -171,7 +202,10 @@ proc tap {kind x1 x2 y net} {
     rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect $cont [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
     rect metal1 [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
-    stub [expr {$x1 + 0.4}] $y $net metal1
+    for {set xs [expr {$x1 + 0.4}]} {$xs < $x2 - 0.4} {set xs [expr {$xs + 0.5}]} {
+        if {[clear $xs $y $net]} break
+    }
+    stub $xs $y $net metal1
 }
 
 # Place a column of n kit MIM units from (x, y) downward at 10 um pitch
@@ -214,25 +248,27 @@ proc mim {top x y n side slot bottom topnet} {
     stub $xi [expr {$yi + 0.55}] $topnet metal5
 }
 
-# Place one section of NMOS or PMOS from x, with its tap strip below it
-# Every item is drain, gate, source, w, l and fingers. The sections sit side
-# by side, so that no two stubs share a column.
-proc section {top kind items {body ""}} {
+# Place one section of NMOS or PMOS from x, with its tap strip on the side
+# away from the bus (y above the bus puts the strip above the row)
+# Every item is drain, gate, source, w, l and fingers.
+proc section {top kind items {body ""} {y 0.0} {above 0}} {
     global x
     if {$body eq ""} { set body [expr {$kind eq "n" ? "vss" : "vdd"}] }
     set first $x
     set type sg13_lv_${kind}mos
-    set low 0.0
+    set half 0.0
     foreach item $items {
         lassign $item d g s w l nf
-        set x [expr {[mos $top $type $x 0.0 $w $l $nf $d $g $s] + 1.2}]
-        set low [expr {min($low, -$w / 2.0 / 1.0 - 0.5)}]
+        set x [expr {[mos $top $type $x $y $w $l $nf $d $g $s] + 1.2}]
+        set half [expr {max($half, $w / 2.0 + 0.5)}]
     }
-    set ytap [expr {$low - 1.1}]
+    set ytap [expr {$above ? $y + $half + 1.1 : $y - $half - 1.1}]
+    set lo [expr {min($ytap - 0.6, $y - $half - 0.6)}]
+    set hi [expr {max($ytap + 0.6, $y + $half + 0.6)}]
     if {$kind eq "n"} {
         tap p [expr {$first - 1.5}] $x $ytap $body
     } else {
-        rect nwell [expr {$first - 2.0}] [expr {$ytap - 0.6}] [expr {$x + 0.5}] [expr {-$low + 0.6}]
+        rect nwell [expr {$first - 2.0}] $lo [expr {$x + 0.5}] $hi
         tap n [expr {$first - 1.5}] $x $ytap $body
     }
     set x [expr {$x + 4.0}]
