@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, the cause and the fix. All were met on schematics.
+Each entry gives what failed, the cause and the fix. All but those under Layout were met on schematics.
 
 Bias
 ----
@@ -54,3 +54,25 @@ Cause: each stop is deterministic, so the tt and slow decks were rerun to their 
 Fix: the modulator_dc deck sets trtol = 1 (default 7), which holds each step to a seventh of the truncation error that the default allows, so edges are taken in shorter steps. Run directly in ngspice with the trap library preloaded, the tt and slow decks then completed all 320 cycles, and no invalid operation was trapped; in the CI run of commit 04ef9d7 all three corners completed, each with a bitstream mean of exactly 0.5. The cost is about 800 time points a clock cycle, against about 520 before. The other benches keep the default. Two other settings ran beside it at tt and at the slow corner, chgtol = 1e-18 and chgtol = 1e-18 with abstol = 1e-14; neither had stopped, nor finished the 5.02 ms, after 72 minutes, when they were ended.
 
 **Loose tolerance changes the circuit's current.** A 20-cycle modulator run at reltol = 1e-3 read 1.7 µA of supply current against 0.36 µA at the project's 1e-4, and trap integration at 1e-4 stopped at a clock edge. Every bench keeps gear at reltol = 1e-4.
+
+Layout
+------
+
+These were met on the drawn int1 and OTA, in the kit's KLayout deck and in LVS through signoff.
+
+**Metal1 spacing inside the kit's narrow devices.** Magic's generator drew sg13_lv devices of 0.15 µm and 0.3 µm width with the gate contact's Metal1 0.16 µm and 0.176 µm from the drain and source pads, against 0.18 µm (M1.b, 704 places in int1). The scripts pass a larger gate_to_polycont (0.27 µm under 0.3 µm width, 0.24 µm under 0.5 µm), which moves the gate contacts out.
+
+**Pads under their minimum area.** The generator's drain, source and gate pads are 0.2 µm by 0.29 µm of Metal2 and 0.3 µm by 0.21 µm of Metal1, under the 0.144 µm² and 0.09 µm² minimums (M2.d, M1.d). Every device is drawn as one-finger units, so each pad is on the outside, where the script widens it outward, and gate pads are lengthened away from the channel.
+
+**Narrow TopMetal1 beside a capacitor pad.** A top-plate tab that stopped inside the 3.6 µm Ca pad but stuck out 0.22 µm past its edge left a short sliver under 1.64 µm (TM1.a). Each tab now runs over the whole height of its pad.
+
+**Wells too close.** Two PMOS sections 0.5 µm apart broke the 0.62 µm well spacing (NW.b). Sections are now 4 µm apart.
+
+**Widths rounded to integers.** The first OTA drawing had its sinks at 5 µm and its 0.5 µm fingers at 0.15 µm, which LVS reported. Tcl divided the integer widths of the device table by the finger count as integers. The script now divides in floating point.
+
+**Coupling between capacitor stubs.** With a stub from every 50 fF unit, the alternating sump and sumn stubs of the Cf1 array ran 0.25 µm apart for up to 100 µm, and the extraction coupled sump to sumn by 272 fF and outp to outn by 338 fF. Each capacitor column is now one net with its plates joined and one tap above it, and the arrays interleave by columns. The coupling fell to 7.5 fF and 6.3 fF.
+
+**Coupling between bus tracks.** Tracks 0.3 µm apart over several hundred micrometres coupled outp to outn by 94 fF and rp to rn by 36 fF. A vss shield now runs between every two tracks, which brings those pairs under 8 fF and adds the same wiring to vss instead.
+
+**No tail current on the extraction.** int1_step reads the OTA tail from @n.xdut.xota.xmpt and @n.xdut.xota.xmptb, and the extracted int1 names its devices X0 and up, with XMPT drawn as five units. Every corner of int1_settling stopped with "no such vector as tail". Naming the Magic cell uses after the schematic devices did not carry into the extraction. This stays open until the bench reads the tail without device names.
+

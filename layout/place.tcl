@@ -1,8 +1,8 @@
 # Placement and bus procs
 
 # Set the bus: one Metal4 track a net, upward from y0 at 1 um pitch
-# A vss shield runs between every two tracks, because long neighbours on a
-# 0.3 um gap coupled by tens of femtofarads (sump to sumn had 270 fF).
+# A vss shield runs between every two tracks, because unshielded neighbours
+# 0.3 um apart coupled by up to 94 fF (outp to outn).
 proc bus_start {y0 nets} {
     global track reach shields
     array unset track
