@@ -70,7 +70,7 @@ These were met on the drawn int1 and OTA, in the kit's KLayout deck and in LVS t
 
 **Widths rounded to integers.** The first OTA drawing had its sinks at 5 µm and its 0.5 µm fingers at 0.15 µm, which LVS reported. Tcl divided the integer widths of the device table by the finger count as integers. The script now divides in floating point.
 
-**Coupling between capacitor stubs.** With a stub from every 50 fF unit, the alternating sump and sumn stubs of the Cf1 array ran 0.25 µm apart for up to 100 µm, and the extraction coupled sump to sumn by 272 fF and outp to outn by 338 fF. Each capacitor column is now one net with its plates joined and one tap above it, and the arrays interleave by columns. The coupling fell to 7.5 fF and 6.3 fF.
+**Coupling between capacitor stubs.** With a stub from every 50 fF unit, the alternating sump and sumn stubs of the Cf1 array ran 0.25 µm apart for up to 100 µm, and the extraction coupled sump to sumn by 272 fF and outp to outn by 338 fF. Each capacitor column is now one net with its plates joined and one tap above it, and the arrays interleave by columns. The coupling fell to 8.9 fF and 7.4 fF.
 
 **Coupling between bus tracks.** Tracks 0.3 µm apart over several hundred micrometres coupled outp to outn by 94 fF and rp to rn by 36 fF. A vss shield now runs between every two tracks, which brings those pairs under 8 fF and adds the same wiring to vss instead.
 

@@ -91,7 +91,7 @@ In run L1 the extracted OTA with its integrator load gave these figures from ota
 Extracted wiring
 ----------------
 
-These are the extracted capacitances of a few nets, summed over the coupling capacitors of build/extracted/*.spice that ``signoff extract`` wrote for commit ee5b908 (run L3, extracted). The schematic wire loads that the drawn cells no longer carry are given for comparison.
+These are the extracted capacitances of a few nets, summed over the coupling capacitors of build/extracted/*.spice that ``signoff extract`` wrote for commit ee5b908, except node T, which is from the following commit that unshields it (run L3, extracted). The schematic wire loads that the drawn cells no longer carry are given for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -102,9 +102,9 @@ These are the extracted capacitances of a few nets, summed over the coupling cap
      - Largest other (fF)
      - Schematic load (fF)
    * - int1 tp (node T)
-     - 163
-     - 119
-     - bp5, 14.4
+     - 84
+     - 33
+     - bp5, 14.5
      - 6
    * - int1 rp
      - 100
@@ -137,7 +137,7 @@ These are the extracted capacitances of a few nets, summed over the coupling cap
      - vdd, 7.4
      - 3
 
-No trim bottom-plate net has any extracted capacitance to rp, rn, sump or sumn. The load on node T is far above the 6 fF that the plan assumed for CpT. With CpT near 120 fF, k = Ca/(Ctr + Ca + CpT) falls from 0.122 to about 0.07 (an estimate from these figures, not a simulation), so the trim step would fall well under the project's 0.225 mV. Most of that load is the shielded tp track and the TopMetal1 row strips beside the dummy ring. It must come down before the trim is judged on the extraction, by a shorter node T with its own wider spacing instead of shields.
+No trim bottom-plate net has any extracted capacitance to rp, rn, sump or sumn. Node T runs unshielded, between lp and ln tracks that end before Ca, because a shielded node T carried 119 fF to vss. Its remaining load still lowers the trim coupling. The bit nets couple to it by about 0.45 fF a unit (bp5 14.5 fF), mostly from the TopMetal1 row strips over the bottom-plate margins, which raises every unit alike, and tp couples to tn by 9.4 fF. From these figures k falls from 0.122 to about 0.08, and the step from 0.262 mV to about 0.21 mV, under the project's 0.225 mV (an estimate from the extracted capacitances, not a simulation). The trim step must be taken from a run on the extraction before the array is final.
 
 Known limits
 ------------

@@ -9,17 +9,19 @@ load int1 -silent
 set devices 0
 
 # Bus tracks, the capacitor plates lowest for short stubs
+# Node T (tp, tn) runs unshielded, because every femtofarad on it lowers the
+# trim coupling. Its neighbours lp and ln end at the Cs1 switches, before Ca.
 # The trim bottom plates run only over the trim switches and arrays, clear of
 # rp and rn, which end at the Cs1 switches.
 set tracks {
-    sump sumn outp outn rp rn lp ln tp tn
+    sump sumn outp outn rp rn lp tp - - tn ln
     bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 tbp tap tan tbn
     t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vtrp vtrn
     p1 p1b p2 p2b p1d p1db p2d p2db da dab db dbb
     inp inn vrefp vrefn vcmi vss vdd ib vcm
 }
 set bus 6.0
-set bustop [bus_start $bus $tracks]
+set bustop [bus_start $bus $tracks {tp tn}]
 
 # Place the OTA below the bus
 load ota

@@ -2,17 +2,23 @@
 
 # Set the bus: one Metal4 track a net, upward from y0 at 1 um pitch
 # A vss shield runs between every two tracks, because unshielded neighbours
-# 0.3 um apart coupled by up to 94 fF (outp to outn).
-proc bus_start {y0 nets} {
+# 0.3 um apart coupled by up to 94 fF (outp to outn). A "-" leaves a slot
+# empty, and a net in quiet gets no shield beside it, so that it carries
+# less capacitance to vss.
+proc bus_start {y0 nets {quiet {}}} {
     global track reach shields
     array unset track
     array unset reach
     set shields {}
     set ::stubs {}
     set y $y0
+    set last "-"
     foreach net $nets {
-        set track($net) $y
-        lappend shields [expr {$y + 0.5}]
+        if {$net ne "-" && $last ne "-" && [lsearch $quiet $net] < 0 && [lsearch $quiet $last] < 0} {
+            lappend shields [expr {$y - 0.5}]
+        }
+        if {$net ne "-"} { set track($net) $y }
+        set last $net
         set y [expr {$y + 1.0}]
     }
     return $y
