@@ -12,7 +12,7 @@ set devices 0
 # Node T (tp, tn) runs unshielded, because every femtofarad on it lowers the
 # trim coupling. Its neighbours lp and ln end at the Cs1 switches, before Ca.
 # The trim bottom plates run only over the trim switches and arrays, clear of
-# rp and rn, which end at the Cs1 switches.
+# rp and rn, which end at Ca.
 set tracks {
     sump sumn outp outn rp rn lp tp - - tn ln
     bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 tbp tap tan tbn

@@ -102,7 +102,7 @@ foreach {name kind d g s w l nf} $ota_devices {
     set device($name) [list $kind $d $g $s $w $l $nf]
 }
 
-# Bus above the row, one track a net
+# Bus between the rows, one track a net
 set nets {}
 foreach {name kind d g s w l nf} $ota_devices {
     foreach net [list $d $g $s] {
