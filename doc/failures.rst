@@ -76,3 +76,5 @@ These were met on the drawn int1 and OTA, in the kit's KLayout deck and in LVS t
 
 **No tail current on the extraction.** int1_step reads the OTA tail from @n.xdut.xota.xmpt and @n.xdut.xota.xmptb, and the extracted int1 names its devices X0 and up, with XMPT drawn as five units. Every corner of int1_settling stopped with "no such vector as tail". Naming the Magic cell uses after the schematic devices did not carry into the extraction. This stays open until the bench reads the tail without device names.
 
+**Slow settling on the extraction.** With the extracted int1 and OTA, int1_step printed settle_us of 7.23 µs at tt and 7.60 µs at the slow corner, against 7 µs, and a step of 185.9 mV at the slow corner. The long, shielded bus puts about 190 fF on each summing node and 180 fF on each output, and 75 to 140 fF on the OTA's internal nodes. This stays open until the floorplan is compacted.
+

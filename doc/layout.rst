@@ -139,6 +139,32 @@ These are the extracted capacitances of a few nets, summed over the coupling cap
 
 No trim bottom-plate net has any extracted capacitance to rp, rn, sump or sumn. Node T runs unshielded, between lp and ln tracks that end before Ca, because a shielded node T carried 119 fF to vss. Its remaining load still lowers the trim coupling. The bit nets couple to it by about 0.45 fF a unit (bp5 14.5 fF), mostly from the TopMetal1 row strips over the bottom-plate margins, which raises every unit alike, and tp couples to tn by 9.4 fF. From these figures k falls from 0.122 to about 0.08, and the step from 0.262 mV to about 0.21 mV, under the project's 0.225 mV (an estimate from the extracted capacitances, not a simulation). The trim step must be taken from a run on the extraction before the array is final.
 
+Settling on the extraction
+--------------------------
+
+Run L4 is ``signoff sim signoff/int1.toml int1_step --corner tt`` and ``--corner slow`` on commit a56e6fe (extracted int1 and OTA, the other blocks as schematics). The bench printed these figures before it stopped on its tail probes, so signoff records the row as not measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - Schematic tt, slow
+   * - settle_us
+     - 7 µs
+     - 7.23
+     - 7.60
+     - 3.10, 4.83
+   * - step_mv
+     - 190 to 210 mV (project)
+     - 197.0
+     - 185.9
+     -
+
+The drawn integrator misses int1_settling at both corners. The summing and output nodes carry about 190 fF and 180 fF of shielded wiring to vss against the 5 fF and 10 fF that the schematic assumed, and the OTA's internal nodes 75 to 140 fF, so the feedback factor and the OTA's speed both fall. The fix is a compact floorplan with short summing and output tracks, which is due when the OTA is redrawn with its new sizes.
+
 Known limits
 ------------
 
