@@ -1,0 +1,281 @@
+# Placement and bus procs
+
+# Set the bus: one Metal4 track a net, upward from y0 at 1 um pitch
+# A vss shield runs between every two tracks, because unshielded neighbours
+# 0.3 um apart coupled by up to 94 fF (outp to outn). A "-" leaves a slot
+# empty, and a net in quiet gets no shield beside it, so that it carries
+# less capacitance to vss.
+proc bus_start {y0 nets {quiet {}}} {
+    global track reach shields
+    array unset track
+    array unset reach
+    set shields {}
+    set ::stubs {}
+    set y $y0
+    set last "-"
+    foreach net $nets {
+        if {$net ne "-" && $last ne "-" && [lsearch $quiet $net] < 0 && [lsearch $quiet $last] < 0} {
+            lappend shields [expr {$y - 0.5}]
+        }
+        if {$net ne "-"} { set track($net) $y }
+        set last $net
+        set y [expr {$y + 1.0}]
+    }
+    return $y
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Run a Metal3 stub from (x, y) to the track of net
+# from names the layer already drawn at (x, y): metal1 to metal5.
+proc stub {x y net {from metal2}} {
+    global track reach
+    if {![info exists track($net)]} { error "no track for $net" }
+    set t $track($net)
+    switch $from {
+        metal2 { cut via2 $x $y }
+        metal1 {
+            cut via1 $x $y
+            rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            cut via2 $x $y
+        }
+        metal4 { cut via3 $x $y }
+        metal5 {
+            cut via4 $x $y
+            rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            cut via3 $x $y
+        }
+    }
+    set lo [expr {min($y, $t) - 0.145}]
+    set hi [expr {max($y, $t) + 0.145}]
+    rect metal3 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    cut via3 $x $t
+    lappend reach($net) $x
+    lappend ::stubs [list $x $lo $hi $net]
+}
+
+# Tell whether a stub from (x, y) to the track of net would clear every
+# stub of another net
+proc clear {x y net} {
+    global track
+    set t $track($net)
+    set lo [expr {min($y, $t) - 0.145}]
+    set hi [expr {max($y, $t) + 0.145}]
+    foreach old $::stubs {
+        lassign $old ox olo ohi onet
+        if {$onet eq $net} continue
+        if {abs($ox - $x) < 0.45 && $lo < $ohi + 0.25 && $olo < $hi + 0.25} { return 0 }
+    }
+    return 1
+}
+
+# Reach a track to x without a stub
+proc pin {x net} {
+    global reach
+    lappend reach($net) $x
+}
+
+# Paint every track over the span of its stubs, and label the ports
+proc bus_finish {ports} {
+    global track reach shields
+    set left 1e9
+    set right -1e9
+    foreach net [array names reach] {
+        foreach x $reach($net) {
+            set left [expr {min($left, $x)}]
+            set right [expr {max($right, $x)}]
+        }
+    }
+
+    # Tie the shields and the vss track together at the left end
+    set strap [expr {$left - 1.0}]
+    foreach y [concat $shields $track(vss)] {
+        cut via3 $strap $y
+    }
+    rect metal3 [expr {$strap - 0.1}] [expr {$track(vss) - 0.145}] [expr {$strap + 0.1}] [expr {[lindex $shields end] + 0.145}]
+    rect metal3 [expr {$strap - 0.1}] [expr {[lindex $shields 0] - 0.145}] [expr {$strap + 0.1}] [expr {$track(vss) + 0.145}]
+    foreach y $shields {
+        rect metal4 [expr {$strap - 0.15}] [expr {$y - 0.1}] [expr {$right + 0.15}] [expr {$y + 0.1}]
+    }
+    lappend reach(vss) $strap
+
+    foreach net [array names reach] {
+        set xs [lsort -real $reach($net)]
+        set x1 [expr {[lindex $xs 0] - 0.15}]
+        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 1.0)}]
+        set y $track($net)
+        rect metal4 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    }
+    set index 1
+    foreach net $ports {
+        if {![info exists reach($net)]} { error "port $net has no track" }
+        set x [lindex [lsort -real $reach($net)] 0]
+        set y $track($net)
+        box ${x}um ${y}um ${x}um ${y}um
+        label $net c metal4
+        port make $index
+        incr index
+    }
+}
+
+# Place a kit MOS with its left edge at x and its centre at y, run its
+# terminals to the bus, and return its right edge
+# nf fingers of w each. Drains and sources alternate from the left, and every
+# gate finger is taken from its top contact.
+proc mos {top type x y w l nf d g s} {
+    global devices kit
+    set key "$type $w $l $nf"
+    if {![info exists kit($key)]} {
+        # move the gate contacts of a narrow device out, because the kit's
+        # spacing leaves their Metal1 too close to the drain and source (M1.b)
+        set reach [expr {$w < 0.3 ? 0.27 : $w < 0.5 ? 0.24 : 0.22}]
+        box 0 0 0 0
+        magic::gencell sg13g2::$type dev w $w l $l nf $nf gate_to_polycont $reach
+        set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
+        delete
+        load $cell
+        select top cell
+        set bb [box values]
+        set names [expr {$nf == 1 ? {D S G} : {D0 S1 G0}}]
+        set at {}
+        foreach name $names {
+            findlabel $name
+            lappend at [lrange [box values] 0 1]
+        }
+        load $top
+        set kit($key) [list $cell $bb {*}$at]
+    }
+    lassign $kit($key) cell bb dpos spos gpos
+    lassign $bb x1 y1 x2 y2
+    set oy [expr {$y - ($y1 + $y2) / 2.0}]
+    set pitch [expr {[lindex $spos 0] - [lindex $dpos 0]}]
+
+    # move right until no stub meets one from the other row
+    for {set try 0} {$try < 200} {incr try} {
+        set ox [expr {$x - $x1}]
+        set fits 1
+        for {set k 0} {$k <= $nf && $fits} {incr k} {
+            set net [expr {$k % 2 ? $s : $d}]
+            set fits [clear [expr {$ox + [lindex $dpos 0] + $k * $pitch}] [expr {$oy + [lindex $dpos 1]}] $net]
+        }
+        for {set k 0} {$k < $nf && $fits} {incr k} {
+            set fits [clear [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}] [expr {$oy + [lindex $gpos 1]}] $g]
+        }
+        if {$fits} break
+        set x [expr {$x + 0.5}]
+    }
+    box [expr {$ox + $x1}]um [expr {$oy + $y1}]um [expr {$ox + $x1}]um [expr {$oy + $y1}]um
+    getcell $cell
+    identify m[incr devices]
+    select clear
+
+    set y0 [expr {$oy + [lindex $dpos 1]}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [expr {$k % 2 ? $s : $d}]
+        set xs [expr {$ox + [lindex $dpos 0] + $k * $pitch}]
+        stub $xs $y0 $net
+        # widen the outer pads outward to their minimum areas
+        if {$k == 0 || $k == $nf} {
+            set out [expr {$k == 0 ? -1 : 1}]
+            rect metal1 [expr {min($xs, $xs + $out * 0.3)}] [expr {$y0 - 0.105}] \
+                [expr {max($xs, $xs + $out * 0.3)}] [expr {$y0 + 0.105}]
+            rect metal2 [expr {min($xs - $out * 0.1, $xs + $out * 0.42)}] [expr {$y0 - 0.145}] \
+                [expr {max($xs - $out * 0.1, $xs + $out * 0.42)}] [expr {$y0 + 0.145}]
+        }
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}]
+        set yg [expr {$oy + [lindex $gpos 1]}]
+        stub $xg $yg $g
+        rect metal2 [expr {$xg - 0.14}] [expr {$yg - 0.145}] [expr {$xg + 0.14}] [expr {$yg + 0.45}]
+        set yb [expr {2 * $y0 - $yg}]
+        rect metal2 [expr {$xg - 0.14}] [expr {$yb - 0.45}] [expr {$xg + 0.14}] [expr {$yb + 0.145}]
+    }
+    return [expr {$x + $x2 - $x1}]
+}
+
+# Draw a tap strip under a row section and run it to the bus
+proc tap {kind x1 x2 y net} {
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $cont [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
+    for {set xs [expr {$x1 + 0.4}]} {$xs < $x2 - 0.4} {set xs [expr {$xs + 0.5}]} {
+        if {[clear $xs $y $net]} break
+    }
+    stub $xs $y $net metal1
+}
+
+# Place a column of n kit MIM units from (x, y) downward at 10 um pitch
+# The plates of the column are joined, and both are tapped above its top unit:
+# the bottom plate in its upper margin, and the top plate through a TopMetal1
+# tab that rises onto a Metal5 island. slot shifts the taps, so that columns
+# stacked in one place never share a stub.
+proc mim {top x y n side slot bottom topnet} {
+    global kit devices
+    set key "cap_cmim $side"
+    if {![info exists kit($key)]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::cap_cmim dev w $side l $side wmin 1.14 lmin 1.14
+        set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
+        delete
+        set kit($key) $cell
+    }
+    set half [expr {$side / 2.0}]
+    set plate [expr {$half + 0.6}]
+    for {set i 0} {$i < $n} {incr i} {
+        set yi [expr {$y - 10.0 * $i}]
+        box [expr {$x - $plate}]um [expr {$yi - $plate}]um [expr {$x - $plate}]um [expr {$yi - $plate}]um
+        getcell $kit($key)
+        identify c[incr devices]
+        select clear
+    }
+    set low [expr {$y - 10.0 * ($n - 1)}]
+    if {$n > 1} {
+        rect metal5 [expr {$x - $plate}] [expr {$low - $plate}] [expr {$x - $plate + 0.5}] [expr {$y + $plate}]
+        rect metal6 [expr {$x + 0.3 - 0.82}] $low [expr {$x + 0.3 + 0.82}] $y
+    }
+
+    stub [expr {$x - $half + 0.25 + 0.45 * $slot}] [expr {$y + $half + 0.3}] $bottom metal5
+
+    set xi [expr {$x + 0.1 + 0.45 * $slot}]
+    set yi [expr {$y + $plate + 0.56}]
+    rect metal6 [expr {$xi - 0.82}] [expr {$y - $half + 0.2}] [expr {$xi + 0.82}] [expr {$yi + 0.82}]
+    rect metal5 [expr {$xi - 0.31}] [expr {$yi - 0.31}] [expr {$xi + 0.31}] [expr {$yi + 0.75}]
+    rect via5 [expr {$xi - 0.31}] [expr {$yi - 0.31}] [expr {$xi + 0.31}] [expr {$yi + 0.31}]
+    stub $xi [expr {$yi + 0.55}] $topnet metal5
+}
+
+# Place one section of NMOS or PMOS from x, with its tap strip on the side
+# away from the bus (y above the bus puts the strip above the row)
+# Every item is drain, gate, source, w, l and fingers.
+proc section {top kind items {body ""} {y 0.0} {above 0}} {
+    global x
+    if {$body eq ""} { set body [expr {$kind eq "n" ? "vss" : "vdd"}] }
+    set first $x
+    set type sg13_lv_${kind}mos
+    set half 0.0
+    foreach item $items {
+        lassign $item d g s w l nf
+        set x [expr {[mos $top $type $x $y $w $l $nf $d $g $s] + 1.2}]
+        set half [expr {max($half, $w / 2.0 + 0.5)}]
+    }
+    set ytap [expr {$above ? $y + $half + 1.1 : $y - $half - 1.1}]
+    set lo [expr {min($ytap - 0.6, $y - $half - 0.6)}]
+    set hi [expr {max($ytap + 0.6, $y + $half + 0.6)}]
+    if {$kind eq "n"} {
+        tap p [expr {$first - 1.5}] $x $ytap $body
+    } else {
+        rect nwell [expr {$first - 2.0}] $lo [expr {$x + 0.5}] $hi
+        tap n [expr {$first - 1.5}] $x $ytap $body
+    }
+    set x [expr {$x + 4.0}]
+}
