@@ -25,7 +25,7 @@ layout: ## Draw the first integrator and its OTA in Magic, GDS in build/layout
 
 # The configurations run side by side, because the modulator's three long runs
 # leave cores idle that the drawn blocks' checks can use.
-signoff: layout ## Run signoff on every configuration in signoff/
+signoff: ## Run signoff on every configuration in signoff/
 	@mkdir -p build/logs
 	@pids=""; for config in $(RUNS); do \
 	  echo "signoff run $$config"; \

@@ -1,6 +1,18 @@
 modulator_dc: whole modulator at half full scale
 .param tclk=15.625u vin=0.2
 
+* Time steps held to a seventh of the default truncation error. The PSP devices
+* have no voltage limiting, and on a logic edge taken in one long step a Newton
+* iterate ran to -1e8 V, the model returned NaN and ngspice stopped with
+* 'timestep too small'. Shorter steps keep the iterates near the solution.
+.option trtol=1
+
+* Pivot threshold back at the solver's default for this deck alone. The 320-cycle
+* run at trtol = 1 ran every corner with it, while the edge breakpoints with
+* pivrel = 0.1 stopped at tt and at the slow corner once the drawn cells had lost
+* their wire loads.
+.option pivrel=1e-3
+
 * supply, references and clock
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vrp vrefp 0 {vrefp}
@@ -41,26 +53,18 @@ Xdut vdd 0 inp inn vrefp vrefn clk t0 t1 t2 t3 t4 t5 y fortrim_dsm
 * decimator input and wire
 Xwy y 0 cparasitic c=10f
 
-* restart the step after each clock edge
-.include $ROOT/benches/edge_steps.spice
-Xsteps edge_steps start=20u period={tclk}
-
 * summing nodes and outputs start at their operating levels
 .ic v(xdut.xint1.sump)=0.45 v(xdut.xint1.sumn)=0.45 v(xdut.v1p)=0.6 v(xdut.v1n)=0.6
 + v(xdut.xint2.sump)=0.45 v(xdut.xint2.sumn)=0.45 v(xdut.v2p)=0.6 v(xdut.v2n)=0.6
 
 .control
 save v(y) i(vdd)
-* 40 settling cycles then 256 measured ones, clock from 20 us
-* From the .ic state the bitstream held three ones in four from about cycle 24 at
-* tt, and at the slow corner the OTA settles 100 us after the supply ramp.
-echo "running 296 cycles"
-* Between edges a 300 ns largest step reads the same supply current within 0.2 %
-* as 100 ns, and the breakpoints set the step at the edges.
-tran 100n 4.645m 0 300n uic
+* 64 settling cycles then 256 measured ones, clock from 20 us
+echo "running 320 cycles"
+tran 100n 5.02m 0 100n uic
 rusage time traniter tranpoints
 * analog current over the 256 measured cycles; references and inputs have their own sources
-meas tran isup avg i(vdd) from=0.645m to=4.645m
+meas tran isup avg i(vdd) from=1.02m to=5.02m
 let supply = -1e9*isup
 echo "supply_na = $&supply"
 wrdata y.txt v(y)

@@ -294,4 +294,19 @@ XCtn5_31 tn bn5 cap_cmim w=1.14u l=1.15u
 XCtpf tp tbp cap_cmim w=1.14u l=1.15u  ; fixed unit sets zero at code 32
 XCtnf tn tan cap_cmim w=1.14u l=1.15u
 
+* estimated wire loads
+Xw_sump sump vss cparasitic c=5f
+Xw_sumn sumn vss cparasitic c=5f
+Xw_rp rp vss cparasitic c=4f
+Xw_rn rn vss cparasitic c=4f
+Xw_lp lp vss cparasitic c=4f
+Xw_ln ln vss cparasitic c=4f
+Xw_tp tp vss cparasitic c=6f
+Xw_tn tn vss cparasitic c=6f
+Xw_outp outp vss cparasitic c=10f
+Xw_outn outn vss cparasitic c=10f
+Xw_tap tap vss cparasitic c=8f
+Xw_tbp tbp vss cparasitic c=8f
+Xw_tan tan vss cparasitic c=8f
+Xw_tbn tbn vss cparasitic c=8f
 .ends int1

@@ -109,4 +109,20 @@ XMPBD boost boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1  ; one unit, the tail 
 XMPBX boostn boost vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2  ; two units
 XMNBD boostn boostn vss vss sg13_lv_nmos w=1u l=2u ng=2  ; two units, the sinks take three times
 
+* Wire loads
+Xw1 foldp vss cparasitic c=3f
+Xw2 foldn vss cparasitic c=3f
+Xw3 outp vss cparasitic c=5f
+Xw4 outn vss cparasitic c=5f
+Xw5 tail vss cparasitic c=3f
+Xw6 inp vss cparasitic c=3f
+Xw7 inn vss cparasitic c=3f
+Xw8 loadp vss cparasitic c=2f
+Xw9 loadn vss cparasitic c=2f
+Xw10 cmref vss cparasitic c=2f
+Xw11 boost vss cparasitic c=2f
+Xw12 boostn vss cparasitic c=2f
+Xw13 detect vss cparasitic c=1f
+Xw14 excess vss cparasitic c=1f
+Xw15 leak vss cparasitic c=1f
 .ends ota

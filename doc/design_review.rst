@@ -106,3 +106,48 @@ The plan was reviewed before design work against the specification, by hand calc
      - moderate
      - bias_start prints the start-up's own current over ib1 and ib1 against the core alone started by .ic
      - startup_share and ib1_error at every corner
+   * - R20
+     - The folding sinks carry 5 ib against about 2.75 ib in each input device, so their mismatch and noise reach the input about 1.8 times larger; σ of the untrimmed offset measured 2.3 mV over 17 seeds, and noise left 0.5 to 2 dB on the 68 dB row
+     - serious
+     - Sinks of about 240 µm² as series stacks of the bias unit, longer common-mode-controlled loads, boost devices without current at rest, σ ≤ 1.5 mV over 100 seeds as the design target
+     - offset_untrimmed on 10 seeds, a mismatch-free offset row, the 100-seed `make mismatch` and a .noise bench int1_noise held at 40 µV at the slow corner (not in yet, listed in signoff/pending)
+   * - R21
+     - The common-mode sense pairs have a linear range near ±35 mV, while int1's outputs swing ±136 mV a side at the -6 dBFS peak, so the output common mode can move by about 57 mV
+     - moderate
+     - A sense with a linear range of at least ±0.2 V that keeps current-summing feedback
+     - a bench point with the differential output held at 0.27 V, output common-mode error at most 20 mV for both stages at every corner (not in yet, listed in signoff/pending)
+   * - R22
+     - The replica sink takes 0.48 ib against the detector's 0.40 ib, a 20 % margin, while 1 µm² detector devices and unequal mirrors give the ratio a σ near 7 %
+     - moderate
+     - Detector and replica of identical units with ratios set by count, detector devices of at least 4 µm², about 30 % margin
+     - tail_rest_ratio over 10 seeds at tt and at the fast corner (not in yet, listed in signoff/pending)
+   * - R23
+     - The 0.3 V brown-out never stopped the core, so bias_restart read a core that had never died
+     - moderate
+     - bias_start drops the supply to 0.1 V, 0.2 V and 0.3 V (brownout_v), and a project row reads ib1 at the end of the 0.1 V dip
+     - bias_restart at three depths and three ramps at every corner, and bias_dip (ib1 at most 0.1 nA in the 0.1 V dip)
+   * - R24
+     - The taps sit at ±25.0 mV and k is 0.122, so the schematic step is 0.262 mV, and the extraction's CpT lowers it
+     - moderate
+     - The step and range are read from a run at codes 0 and 63 and held by project rows
+     - int1_trim at tt: trim_step (0.225 to 0.275 mV), trim_low_end (at most -8.0 mV) and trim_high_end (at least +7.75 mV), on the schematic until fortrim.toml takes int1's layout key
+   * - R25
+     - At half scale the loop falls into a period-4 cycle, so the 256-cycle mean reads exactly 0.5 and passes a model error below about 1 % of full scale
+     - moderate
+     - The rows stay as the specification states them, and the model's parameters are exercised by model_sndr and the trim search
+     - model_sndr and trim_search_error (not built yet)
+   * - R26
+     - modulator_dc took 62 CPU minutes a corner, int1_offset 6 a seed and int1_step 6 a corner, so the remaining rows would not fit CI
+     - serious
+     - model_agreement becomes a figure of modulator_dc, the trimmed rows read all five conditions in one run a seed, and the benches were shortened (40 settling cycles and a 300 ns largest step in modulator_dc, a 120 µs hold in int1_offset and int1_step, an offset fitted over cycles 4 to 8)
+     - the CPU times that .ci/run prints and the README records (modulator_dc and int1_offset are still over their budgets)
+   * - R27
+     - clockgen_tran, ota_ac and comparator_tran loaded the phase lines, the OTA and the comparator inputs unlike the circuit, and step_mv and boost_delay_us had no limit
+     - minor
+     - clockgen_tran carries the counted switch gates (p1 6, p2 4, p1d 10, p2d 6, da and db 4 each), comparator_tran 40 fF on each input, and project rows hold the step and the boost delay
+     - clock_nonoverlap, clock_lag, comparator_resolve, step_size (190 to 210 mV) and boost_delay (at most 1 µs) at every corner; the ota_ac loads are not corrected yet
+   * - R28
+     - The benches stopped with 'timestep too small' at clock edges on seeds and inputs they had not met, because a PSP Newton iterate ran away and the model returned NaN
+     - serious
+     - A pivot threshold of 0.1 in every simulation and breakpoints every 5 ns for 200 ns after each clock edge in every clocked bench, in place of trtol = 1
+     - the two slow-corner modulator_dc stop cases of doc/failures.rst, which now run through, and the 100-seed `make mismatch` (not run on this build yet)

@@ -77,6 +77,8 @@ Fix: the spice options carry pivrel = 0.1, and every clocked bench includes the 
 
 The int1_offset seeds 11 to 15 of the deck that signoff writes, with the cells as they are now, all ran past 325 µs without the guard, so the stops at 301.6 µs recorded for two seeds outside the fixed ten were not seen again.
 
+**The guard did not hold on the drawn cells' schematics.** With int1 and the OTA stripped of their estimated wire loads for LVS, the whole of CI on commit 00b3d83 stopped modulator_dc (40 settling cycles, 300 ns largest step, pivrel = 0.1 and the edge breakpoints) with 'timestep too small' at tt at 395.1 µs, naming inp, and at the slow corner at 4.8 µs, during the supply ramp and before the first clock edge, naming clk. Every other bench of that run completed. The breakpoints and the pivot threshold therefore do not remove the cause, and a stop during the ramp is not an edge at all. Fix, for now: the wire loads are back in the schematics, the drawn configurations wait for their layout keys, and modulator_dc is again the 320-cycle deck at trtol = 1 that ran every corner in the landed CI, with the pivot threshold at the solver's default in that deck alone. The other benches keep pivrel = 0.1 and the breakpoints. The cause of the runaway is still open.
+
 **Benches over their run-time budget.** int1_offset and int1_step carried the whole chain through a 200 µs hold at a 50 ns largest step, and modulator_dc ran 64 settling cycles at trtol = 1. The hold is now 120 µs, because at the slow corner the OTA tail and output common mode settle about 100 µs after the supply ramp (ib1 within 0.2 % by 40 µs). int1_offset fits a line to v1 at the end of phase 2 in cycles 4, 6 and 8 at a 200 ns largest step. The first cycles after the hold add a drift that decays with about 3.5 cycles, so cycle 2 is left out. int1_step kicks in cycles 4 and 5. Neither bench holds the comparator, whose decision the bench drives. modulator_dc settles for 40 cycles at a 300 ns largest step. CPU times on one thread, schematic, on a shared machine:
 
 .. list-table::

@@ -10,7 +10,7 @@ from fortrim.bitstream import FULL_SCALE_CYCLES, BitstreamError, mean_error_pct,
 
 CLOCK_PERIOD_S = 1 / 64e3
 CLOCK_START_S = 20e-6
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 64
 EXPECTED = 0.5
 
 

@@ -49,12 +49,9 @@ def test_missing_and_garbled_files_fail(tmp_path):
         read_columns(empty)
 
 
-def square_waveform(pattern, vdd=1.2, cycles=None):
+def square_waveform(pattern, vdd=1.2, cycles=320):
     # y changes just after each rising clock edge and holds for the period
-    from fortrim.modulator_dc import CLOCK_PERIOD_S, CLOCK_START_S, SETTLE_CYCLES
-
-    if cycles is None:
-        cycles = SETTLE_CYCLES + 256
+    from fortrim.modulator_dc import CLOCK_PERIOD_S, CLOCK_START_S
 
     time, voltage = [0.0], [0.0]
     for cycle in range(cycles):
@@ -78,8 +75,8 @@ def test_waveform_sampling_known_answer():
 
 
 def test_short_waveform_fails():
-    from fortrim.modulator_dc import SETTLE_CYCLES, bits_from_waveform
+    from fortrim.modulator_dc import bits_from_waveform
 
-    time, voltage = square_waveform([1, 1, 1, 0], cycles=SETTLE_CYCLES + 236)
+    time, voltage = square_waveform([1, 1, 1, 0], cycles=300)
     with pytest.raises(BitstreamError):
         bits_from_waveform(time, voltage, 1.2)
