@@ -139,8 +139,8 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R26
      - modulator_dc took 62 CPU minutes a corner, int1_offset 6 a seed and int1_step 6 a corner, so the remaining rows would not fit CI
      - serious
-     - model_agreement becomes a figure of modulator_dc, the trimmed rows read all five conditions in one run a seed, and the benches were shortened (40 settling cycles and a 300 ns largest step in modulator_dc, a 120 µs hold in int1_offset and int1_step, an offset fitted over cycles 4 to 8)
-     - the CPU times that .ci/run prints and the README records (modulator_dc and int1_offset are still over their budgets)
+     - model_agreement becomes a figure of modulator_dc, the trimmed rows read all five conditions in one run a seed, and int1_offset and int1_step were shortened (a 120 µs hold and an offset fitted over cycles 4 to 8); a shorter modulator_dc (40 settling cycles, 300 ns largest step) stopped in CI and was set back
+     - the CPU times that .ci/run prints and the README records (modulator_dc, int1_offset and int1_step are still over their budgets)
    * - R27
      - clockgen_tran, ota_ac and comparator_tran loaded the phase lines, the OTA and the comparator inputs unlike the circuit, and step_mv and boost_delay_us had no limit
      - minor
@@ -149,5 +149,5 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R28
      - The benches stopped with 'timestep too small' at clock edges on seeds and inputs they had not met, because a PSP Newton iterate ran away and the model returned NaN
      - serious
-     - A pivot threshold of 0.1 in every simulation and breakpoints every 5 ns for 200 ns after each clock edge in every clocked bench, in place of trtol = 1
-     - the two slow-corner modulator_dc stop cases of doc/failures.rst, which now run through, and the 100-seed `make mismatch` (not run on this build yet)
+     - A pivot threshold of 0.1 and breakpoints every 5 ns for 200 ns after each clock edge in the clocked benches. They took the two slow-corner stop cases through, but modulator_dc still stopped with them in CI, so that deck is back at trtol = 1 and the cause stays open
+     - the stop cases of doc/failures.rst and the 100-seed `make mismatch` (not run on this build yet); not closed
