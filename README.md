@@ -16,35 +16,51 @@ fortrim_deltasigma is a trimmed, fully differential, second-order switched-capac
 
 ## Results
 
-Every figure below is from schematic simulation (no block is drawn yet), made by the runs named in the last column. The slow corner is ss, 1.08 V, 0 °C with wcs passives, and the fast corner ff, 1.32 V, 70 °C with bcs passives. Rows marked "project" are the project's own limits, the others are the specification's.
+Every figure below is from schematic simulation, made by the runs named in the last column. The slow corner is ss, 1.08 V, 0 °C with wcs passives, and the fast corner ff, 1.32 V, 70 °C with bcs passives. Rows marked "project" are the project's own limits, the others are the specification's.
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
 | dc_mean_tt, dc_mean: 256-cycle mean error at half scale | 1 % FS at tt, 2 % FS at every corner | 0.00 | 0.00 | 0.00 | met | modulator_dc (D) |
 | supply_current: analog supply current | 500 nA at tt | 328.1 | (210.6, no limit) | (749.3, no limit) | met | modulator_dc (D) |
-| int1_settling: 200 mV step to 1 mV | 7 µs | 3.10 | 4.83 | 1.71 | met | int1_step (A) |
+| int1_settling: 200 mV step to 1 mV | 7 µs | 3.11 | 4.85 | 1.70 | met | int1_step (F) |
 | ota_gain, worst of two stages and phases | 50 dB | 58.7 | 59.0 | 55.9 | met | ota_ac (A) |
 | ota_phase_margin, worst | 60° | 82.2 | 82.7 | 82.0 | met | ota_ac (A) |
 | ota_cm_phase_margin, worst | 60° | 66.2 | 73.1 | 74.6 | met | ota_ac (A) |
 | bias_startup, worst of 1 µs, 1 ms, 1 s ramps | 5 nA | 9.99 | 6.71 | 18.5 | met | bias_start (A) |
-| bias_restart after a 0.3 V brown-out | 5 nA | 9.99 | 6.71 | 18.5 | met | bias_start (A) |
+| bias_restart after brown-outs to 0.1, 0.2 and 0.3 V | 5 nA | 9.99 | 6.71 | | met | bias_start (E) |
+| bias_dip: ib1 in the 0.1 V brown-out (project) | 0.1 nA | 0.041 | 0.0038 | | met | bias_start (E) |
 | offset_untrimmed, 10 seeds at tt | ±6 mV | -5.95 to 1.26 | | | met | int1_offset (A) |
-| tail_rest_ratio (project) | 1.1 | 0.92 | 0.90 | 1.00 | met | int1_step (A) |
-| tail_boost (project) | at least 2 | 2.54 | 2.48 | 2.31 | met | int1_step (A) |
-| tail_return (project) | 1.2 | 1.01 | 1.03 | 1.00 | met | int1_step (A) |
+| trim_step (project) | 0.225 to 0.275 mV | 0.261 | | | met | int1_trim (E) |
+| trim_low_end, code 0 (project) | at most -8.0 mV | -8.42 | | | met | int1_trim (E) |
+| trim_high_end, code 63 (project) | at least +7.75 mV | +8.04 | | | met | int1_trim (E) |
+| step_size (project) | 190 to 210 mV | 199.6 | 199.6 | 199.4 | met | int1_step (F) |
+| boost_delay (project) | 1 µs | 0.46 | 0.83 | 0.17 | met | int1_step (F) |
+| tail_rest_ratio (project) | 1.1 | 0.92 | 0.90 | 1.00 | met | int1_step (F) |
+| tail_boost (project) | at least 2 | 2.53 | 2.47 | 2.33 | met | int1_step (F) |
+| tail_return (project) | 1.2 | 1.01 | 1.03 | 1.00 | met | int1_step (F) |
 | startup_share (project) | 0.2 | 3e-6 | 5e-9 | 9e-4 | met | bias_start (A) |
 | ib1_error (project) | ±10 % | -0.01 | -0.005 | 0.26 | met | bias_start (A) |
-| clock_nonoverlap (project) | 10 ns | 31.0 | 45.0 | 21.6 | met | clockgen_tran (A) |
-| clock_lag (project) | 10 ns | 30.2 | 43.3 | 21.1 | met | clockgen_tran (A) |
-| clock_select (project) | 0 errors | 0 | 0 | 0 | met | clockgen_tran (A) |
-| comparator_resolve on 1 mV (project) | 100 ns | 1.08 | 1.98 | 0.72 | met | comparator_tran (A) |
-| comparator_decisions (project) | 0 errors | 0 | 0 | 0 | met | comparator_tran (A) |
+| clock_nonoverlap (project) | 10 ns | 31.0 | 44.9 | 21.6 | met | clockgen_tran (E) |
+| clock_lag (project) | 10 ns | 30.3 | 43.5 | 21.2 | met | clockgen_tran (E) |
+| clock_select (project) | 0 errors | 0 | 0 | 0 | met | clockgen_tran (E) |
+| comparator_resolve on 1 mV (project) | 100 ns | 1.13 | 2.08 | 0.76 | met | comparator_tran (E) |
+| comparator_decisions (project) | 0 errors | 0 | 0 | 0 | met | comparator_tran (E) |
 
-Run A is `signoff run signoff/fortrim.toml` on commit 78e7e30, with every bench at every corner. In it, modulator_dc ran all 320 cycles at the fast corner, with a bitstream mean of exactly 0.5 and 750 nA of analog current, but ngspice stopped with 'timestep too small' at a clock edge at tt (441.9 µs) and at the slow corner (496.6 µs). The stops came from NaN that the PSP model returned for a Newton iterate far from the solution on a logic edge (doc/failures.rst), and the modulator_dc deck now sets trtol = 1 against them. Run C is that deck, as signoff wrote it for tt and for the slow corner, with `.option trtol=1` added and run directly in ngspice with the trap library of tools/fpetrap.c preloaded (it trapped no invalid operation): both ran all 320 cycles, with a bitstream mean of exactly 0.5 (192 ones in 256). Run D is the whole of CI (`bash .ci/run`) on commit 04ef9d7, in a fresh clone with an empty HOME: modulator_dc, with trtol = 1 in its deck, ran all 320 cycles at every corner with a bitstream mean of exactly 0.5 at each, and read the same tt and slow currents as run C. Its extreme figures for the other rows (worst, least and greatest of each row over the corners) are the same as run A's to the digits shown. The offset spread of ten seeds is wider than the plan's 2 mV sigma for the OTA. Sample 1 sits 0.05 mV inside the limit.
+Run A is `signoff run signoff/fortrim.toml` on commit 78e7e30, and run D the whole of CI on commit 04ef9d7, both on the first build's benches. Runs E and F are `signoff sim signoff/fortrim.toml BENCH --corner C` on the present cells. Run E covers bias_start at tt (ib1 9.99 nA, bias_dip 0.041 nA) and at the slow corner with the 0.1 V brown-out (commit 21e6664), clockgen_tran and comparator_tran at every corner with the counted loads (commit 4a219ae, before the edge breakpoints, which moved the tt non-overlap by 0.08 ns), and int1_trim at tt (commit 00b3d83, whose cells differ from the present ones only in the estimated wire loads). Run F is int1_step at every corner on commit b141f83. The bias_restart figures at the fast corner and at the 0.2 V and 0.3 V depths were not rerun after the brown-out change, so those cells are left empty. The offset spread of ten seeds is wider than the plan's 2 mV sigma for the OTA, and sample 1 sits 0.05 mV inside the limit. The OTA repairs of the design review (R20 to R22), which are meant to narrow that spread, are not in this build.
+
+The first integrator and its OTA are drawn (layout/int1.tcl and layout/ota.tcl, `make layout`), and a run of their drawn configurations on commit 45816f8 passed drc, lvs and pex, with ota_gain on the extracted OTA from 56.0 to 59.5 dB. That run needed the schematics without their estimated wire loads, which the models configuration still simulates, and on the extraction int1 settles in 7.23 µs at tt and 7.60 µs at the slow corner, over the 7 µs limit, because each summing node carries about 190 fF of bus wiring. So the drawn configurations have no layout key yet, and no extracted figure is claimed here. doc/layout.rst describes the drawing.
 
 ## Run time
 
-modulator_dc took 51 minutes of wall time for all 320 cycles at the fast corner in run A, on one ngspice thread, on an 8-core machine that was running other benches beside it. With trtol = 1, run C took 73 minutes at tt and 75 minutes at the slow corner, each on one thread, with six ngspice runs sharing the 8 cores, and in run D each corner took 62 minutes of wall time on one thread (256,160 time points at tt, about 800 a clock cycle). That is about six times the 10-minute target. Without trtol, in shorter runs of 20 and 40 cycles at tt, ngspice took about 520 time points a clock cycle, most of them on the edges of the clock generator and comparator, and about 3.6 ms of device evaluation per iteration. Run A as a whole took 51 minutes of wall time and 135 minutes of CPU time, with the tt and slow modulator runs stopping early. The whole of CI in run D took 62.8 minutes of wall time and 246 minutes of CPU time, on 8 cores.
+The budgets are CPU time on one thread: modulator_dc at most 40 minutes a corner, int1_offset at most 90 s a seed, int1_step at most 3 minutes a corner, and the whole of CI under 75 minutes of wall time on 8 cores. .ci/run prints each bench's CPU time from the ngspice logs (fortrim/runtimes.py) and the run's wall and CPU time at its end.
+
+| Bench | Budget | Best time | Run |
+|---|---|---|---|
+| modulator_dc, a corner | 40 min | 62 min (320 cycles at trtol = 1) | D |
+| int1_offset, a seed | 90 s | 123 to 127 s (seeds 1 to 3, tt) | signoff sim on commit 3acfb7d, loaded machine |
+| int1_step, a corner | 3 min | 2.0 to 2.3 min (tt, slow, fast) | signoff sim on commit 3acfb7d, loaded machine |
+
+modulator_dc is still over its budget. A shorter deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) cut the Newton iterations from about 3,700 to 3,030 a cycle and the cycles from 320 to 296, which extrapolates to about 46 minutes a corner on the machine of run D, but in the whole of CI it stopped with 'timestep too small' at tt and at the slow corner (doc/failures.rst), so the deck is back at 320 cycles and trtol = 1. About 89 % of its time is the PSP model's evaluation. int1_offset and int1_step were cut from about 380 s and 210 s by a 120 µs hold, an offset fitted over cycles 4 to 8 and the comparator left out of their chains. int1_offset still misses its 90 s, because stopping at cycle 6 would move seed 2 by 0.036 mV against the 0.05 mV that the shortened bench may differ from the first one. In run F, with the machine loaded by 15 ngspice runs on 8 cores, int1_step took 246 to 262 s a corner. The whole of CI on commit b141f83 has not been run, so its times are not recorded yet. On commit 00b3d83 it was stopped after 25 minutes, once modulator_dc had stopped at tt and at the slow corner.
 
 ## Commands
 
@@ -54,9 +70,11 @@ The `signoff` command is required. It is the project's sign-off tool: it runs th
 |---|---|
 | `make sim-tt` | runs the whole modulator at the typical corner and prints the bitstream mean error (mean_error_pct) and the analog supply current (supply_na); it takes over an hour on one thread |
 | `make test` | runs the Python tests and then `signoff run` on each configuration in signoff/ |
+| `make layout` | draws the first integrator and its OTA in Magic and writes their GDS to build/layout |
+| `make mismatch` | runs offset_untrimmed over 100 seeds at tt and prints the mean, sigma and worst seed (fortrim/mismatch.py) |
 | `make help` | lists the targets |
 
-`bash .ci/run` installs what CI needs (make, rsync, numpy, scipy, pytest) and runs `make test`. It expects signoff and ngspice on the machine.
+`bash .ci/run` installs what CI needs (make, rsync, numpy, scipy, pytest), runs `make test`, and prints the bench and run times. It expects signoff, ngspice and Magic on the machine. The configurations in signoff/ run side by side.
 
 ## Blocks
 
@@ -71,7 +89,7 @@ The `signoff` command is required. It is the project's sign-off tool: it runs th
 | refdiv | cells/refdiv.spice | rhigh string for vcm, vcmi and the trim taps |
 | fortrim_dsm | cells/fortrim_dsm.spice | Top level |
 
-The start-up reads the core's PMOS gate through a sense copy against a leaker. While the core is dead, an inverter turns on a long NMOS that pulls pg down and ng up. Once the core runs, that device sits at a negative Vgs and injects femtoamperes at tt. No capacitor sets when it acts. Note that the core keeps running through a 0.3 V brown-out at every corner, so bias_restart reads a core that never stopped.
+The start-up reads the core's PMOS gate through a sense copy against a leaker. While the core is dead, an inverter turns on a long NMOS that pulls pg down and ng up. Once the core runs, that device sits at a negative Vgs and injects femtoamperes at tt. No capacitor sets when it acts. The core keeps running through a 0.3 V brown-out, so bias_start also drops the supply to 0.1 V, where ib1 falls to a few picoamperes, and the restart from there is read by bias_restart.
 
 ## Where things live
 
@@ -79,7 +97,8 @@ The start-up reads the core's PMOS gate through a sense copy against a leaker. W
 |---|---|
 | Circuits, one block a file | cells/ |
 | Benches (plain ngspice decks) | benches/ |
-| Bitstream mean and its post script | fortrim/ |
+| Bitstream mean, run-time report and mismatch summary | fortrim/ |
+| Magic layout scripts and their picture renderer | layout/, doc/layout.rst |
 | Sign-off configurations, locked limits and the pending list | signoff/ |
 | Design review findings | doc/design_review.rst |
 | Departures from the plan | doc/architecture.rst |
@@ -89,4 +108,4 @@ The start-up reads the core's PMOS gate through a sense copy against a leaker. W
 
 ## Not built yet
 
-The real-number SystemVerilog model, the trim search, the sinc3 decimator with its flow, and the Magic layout of int1 and its OTA are not built. Their rows (model_sndr, model_agreement, the trimmed-offset rows, trim_search_error, the decimator rows, and every row of the drawn int1 and ota configurations) stand in signoff/pending with their reasons, and no figure is given for them here.
+The real-number SystemVerilog model, the trim search and the sinc3 decimator with its flow are not built. The OTA repairs of the design review (R20 to R22), the noise bench int1_noise and the 100-seed mismatch sweep are not in this build. The drawn int1 and OTA are not yet judged in CI. Their rows and items stand in signoff/pending with their reasons, and no figure is given for them here.
