@@ -24,7 +24,7 @@ layout: ## Draw the first integrator and its OTA in Magic, GDS in build/layout
 	  { grep -iE 'error|wrong|invalid' build/layout/magic.log | head -20; exit 1; }
 
 # The configurations run side by side, because the modulator's three long runs
-# leave cores idle that the drawn blocks' checks can use.
+# leave cores idle that the other configurations can use.
 signoff: ## Run signoff on every configuration in signoff/
 	@mkdir -p build/logs
 	@pids=""; for config in $(RUNS); do \

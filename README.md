@@ -20,8 +20,8 @@ Every figure below is from schematic simulation, made by the runs named in the l
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| dc_mean_tt, dc_mean: 256-cycle mean error at half scale | 1 % FS at tt, 2 % FS at every corner | 0.00 | 0.00 | 0.00 | met | modulator_dc (D) |
-| supply_current: analog supply current | 500 nA at tt | 328.1 | (210.6, no limit) | (749.3, no limit) | met | modulator_dc (D) |
+| dc_mean_tt, dc_mean: 256-cycle mean error at half scale | 1 % FS at tt, 2 % FS at every corner | 0.00 | 0.00 | 0.00 | met | modulator_dc (G) |
+| supply_current: analog supply current | 500 nA at tt | 328.1 | (210.6, no limit) | (749.3, no limit) | met | modulator_dc (G) |
 | int1_settling: 200 mV step to 1 mV | 7 µs | 3.11 | 4.85 | 1.70 | met | int1_step (F) |
 | ota_gain, worst of two stages and phases | 50 dB | 58.7 | 59.0 | 55.9 | met | ota_ac (A) |
 | ota_phase_margin, worst | 60° | 82.2 | 82.7 | 82.0 | met | ota_ac (A) |
@@ -46,7 +46,7 @@ Every figure below is from schematic simulation, made by the runs named in the l
 | comparator_resolve on 1 mV (project) | 100 ns | 1.13 | 2.08 | 0.76 | met | comparator_tran (E) |
 | comparator_decisions (project) | 0 errors | 0 | 0 | 0 | met | comparator_tran (E) |
 
-Run A is `signoff run signoff/fortrim.toml` on commit 78e7e30, and run D the whole of CI on commit 04ef9d7, both on the first build's benches. Runs E and F are `signoff sim signoff/fortrim.toml BENCH --corner C` on the present cells. Run E covers bias_start at tt (ib1 9.99 nA, bias_dip 0.041 nA) and at the slow corner with the 0.1 V brown-out (commit 21e6664), clockgen_tran and comparator_tran at every corner with the counted loads (commit 4a219ae, before the edge breakpoints, which moved the tt non-overlap by 0.08 ns), and int1_trim at tt (commit 00b3d83, whose cells differ from the present ones only in the estimated wire loads). Run F is int1_step at every corner on commit b141f83. The bias_restart figures at the fast corner and at the 0.2 V and 0.3 V depths were not rerun after the brown-out change, so those cells are left empty. The offset spread of ten seeds is wider than the plan's 2 mV sigma for the OTA, and sample 1 sits 0.05 mV inside the limit. The OTA repairs of the design review (R20 to R22), which are meant to narrow that spread, are not in this build.
+Run A is `signoff run signoff/fortrim.toml` on commit 78e7e30, and run D the whole of CI on commit 04ef9d7, both on the first build's benches. Runs E and F are `signoff sim signoff/fortrim.toml BENCH --corner C` on the present cells. Run E covers bias_start at tt (ib1 9.99 nA, bias_dip 0.041 nA) and at the slow corner with the 0.1 V brown-out (commit 21e6664), clockgen_tran and comparator_tran at every corner with the counted loads (commit 4a219ae, before the edge breakpoints, which moved the tt non-overlap by 0.08 ns), and int1_trim at tt (commit 00b3d83, whose cells differ from the present ones only in the estimated wire loads). Run F is int1_step at every corner on commit b141f83. Run G is modulator_dc at each corner on commit b141f83 (the 320-cycle deck at trtol = 1), each corner run by `signoff sim` in its own copy of the tree: all 320 cycles ran through with a bitstream mean of exactly 0.5 at every corner, the same figures as run D. The bias_restart figures at the fast corner and at the 0.2 V and 0.3 V depths were not rerun after the brown-out change, so those cells are left empty. The offset spread of ten seeds is wider than the plan's 2 mV sigma for the OTA, and sample 1 sits 0.05 mV inside the limit. The OTA repairs of the design review (R20 to R22), which are meant to narrow that spread, are not in this build.
 
 The first integrator and its OTA are drawn (layout/int1.tcl and layout/ota.tcl, `make layout`), and a run of their drawn configurations on commit 45816f8 passed drc, lvs and pex, with ota_gain on the extracted OTA from 56.0 to 59.5 dB. That run needed the schematics without their estimated wire loads, which the models configuration still simulates, and on the extraction int1 settles in 7.23 µs at tt and 7.60 µs at the slow corner, over the 7 µs limit, because each summing node carries about 190 fF of bus wiring. So the drawn configurations have no layout key yet, and no extracted figure is claimed here. doc/layout.rst describes the drawing.
 
@@ -56,11 +56,11 @@ The budgets are CPU time on one thread: modulator_dc at most 40 minutes a corner
 
 | Bench | Budget | Best time | Run |
 |---|---|---|---|
-| modulator_dc, a corner | 40 min | 62 min (320 cycles at trtol = 1) | D |
+| modulator_dc, a corner | 40 min | 62 min (320 cycles at trtol = 1); 83 to 84 min in run G, with about 15 runs sharing 8 cores | D, G |
 | int1_offset, a seed | 90 s | 123 to 127 s (seeds 1 to 3, tt) | signoff sim on commit 3acfb7d, loaded machine |
 | int1_step, a corner | 3 min | 2.0 to 2.3 min (tt, slow, fast) | signoff sim on commit 3acfb7d, loaded machine |
 
-modulator_dc is still over its budget. A shorter deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) cut the Newton iterations from about 3,700 to 3,030 a cycle and the cycles from 320 to 296, which extrapolates to about 46 minutes a corner on the machine of run D, but in the whole of CI it stopped with 'timestep too small' at tt and at the slow corner (doc/failures.rst), so the deck is back at 320 cycles and trtol = 1. About 89 % of its time is the PSP model's evaluation. int1_offset and int1_step were cut from about 380 s and 210 s by a 120 µs hold, an offset fitted over cycles 4 to 8 and the comparator left out of their chains. int1_offset still misses its 90 s, because stopping at cycle 6 would move seed 2 by 0.036 mV against the 0.05 mV that the shortened bench may differ from the first one. In run F, with the machine loaded by 15 ngspice runs on 8 cores, int1_step took 246 to 262 s a corner. The whole of CI on commit b141f83 has not been run, so its times are not recorded yet. On commit 00b3d83 it was stopped after 25 minutes, once modulator_dc had stopped at tt and at the slow corner.
+modulator_dc is still over its budget. A shorter deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) cut the Newton iterations from about 3,700 to 3,030 a cycle and the cycles from 320 to 296, which extrapolates to about 46 minutes a corner on the machine of run D, but in the whole of CI it stopped with 'timestep too small' at tt and at the slow corner (doc/failures.rst), so the deck is back at 320 cycles and trtol = 1. About 89 % of its time is the PSP model's evaluation. int1_offset and int1_step were cut from about 380 s and 210 s by a 120 µs hold, an offset fitted over cycles 4 to 8 and the comparator left out of their chains. int1_offset still misses its 90 s, because stopping at cycle 6 would move seed 2 by 0.036 mV against the 0.05 mV that the shortened bench may differ from the first one. In run F, with the machine loaded by 15 ngspice runs on 8 cores, int1_step took 246 to 262 s a corner. The whole of CI has not been run on the present commit, so its wall and CPU times are not recorded yet. On commit 00b3d83 it was stopped after 25 minutes, once modulator_dc had stopped at tt and at the slow corner. int1_trim prints the analysis time of each of its two runs, and the run-time report takes the last, so it shows about half of that bench's CPU time.
 
 ## Commands
 
