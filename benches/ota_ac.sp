@@ -95,5 +95,6 @@ let cm_pm_deg = 180 + phcm
 echo "cm_pm_deg = $&cm_pm_deg"
 let cm_crossover_khz = fcm/1000
 echo "cm_crossover_khz = $&cm_crossover_khz"
+rusage time
 .endc
 .end

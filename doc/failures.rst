@@ -12,6 +12,8 @@ Bias
 
 **Start-up over budget.** A 6/10 µm leaker put the start-up at 0.92 to 1.1 nA at tt, about 0.14 nA of it gate leakage into the inverter. The leaker is now 3/10 µm, for 0.56 nA.
 
+**Leakage in the deepest brown-out.** In the CI run of commit 72664c8, bias_dip read 0.81 nA at the fast corner (ff, 1.32 V, 70 C) against its 0.1 nA limit, while tt read 0.041 nA and the slow corner 0.0038 nA. A rerun of that deck with the node voltages printed at the end of the 0.1 V dip showed the start-up inverter's output at 1 mV, pg at 17 mV and ng at 56 mV. At 0.1 V the inverter cannot switch, pg settles where the NMOS and PMOS leakages of the core balance, and the output mirror passes 0.8 nA with 83 mV on its gate. The core is not running there, but the figure is not met. It stays open in signoff/pending.
+
 OTA
 ---
 
