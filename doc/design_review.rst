@@ -149,5 +149,5 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R28
      - The benches stopped with 'timestep too small' at clock edges on seeds and inputs they had not met, because a PSP Newton iterate ran away and the model returned NaN
      - serious
-     - A pivot threshold of 0.1 and breakpoints every 5 ns for 200 ns after each clock edge in the clocked benches. They took the two slow-corner stop cases through, but modulator_dc still stopped with them in CI, so that deck is back at trtol = 1 and the cause stays open
-     - the stop cases of doc/failures.rst and the 100-seed `make mismatch` (not run on this build yet); not closed
+     - Cause found: the PSP devices have no voltage limiting, so a Newton iterate can run away, and once it reaches NaN ngspice retries every shorter step from it. Resetting the runaway iterate to the last accepted solution (tools/newton_reset.c, a diagnostic) took every stop case through, but no deck option can do this, so the guard needs ngspice itself. modulator_dc keeps trtol = 1 and the other clocked benches keep the edge breakpoints
+     - the stop cases of doc/failures.rst, rerun with the reset; the 100-seed `make mismatch` not run; not closed

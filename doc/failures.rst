@@ -79,6 +79,55 @@ The int1_offset seeds 11 to 15 of the deck that signoff writes, with the cells a
 
 **The guard did not hold on the drawn cells' schematics.** With int1 and the OTA stripped of their estimated wire loads for LVS, the whole of CI on commit 00b3d83 stopped modulator_dc (40 settling cycles, 300 ns largest step, pivrel = 0.1 and the edge breakpoints) with 'timestep too small' at tt at 395.1 µs, naming inp, and at the slow corner at 4.8 µs, during the supply ramp and before the first clock edge, naming clk. Every other bench of that run completed. The breakpoints and the pivot threshold therefore do not remove the cause, and a stop during the ramp is not an edge at all. Fix, for now: the wire loads are back in the schematics, the drawn configurations wait for their layout keys, and modulator_dc is again the 320-cycle deck at trtol = 1 that ran every corner in the landed CI, with the pivot threshold at the solver's default in that deck alone. The other benches keep pivrel = 0.1 and the breakpoints. The cause of the runaway is still open.
 
+**The runaway iterate is kept and retried.** To see the first iterate that goes wrong, the wire-free slow case of the previous entry (modulator_dc as CI ran it on commit 00b3d83, vin = 0.2 V) was rerun to its stop at 4.80 µs with a preloaded library that records every load pass. From the accepted point at 4.80 µs, ngspice tried a 0.27 µs step during the supply ramp. The first iterate moved the outputs of the two clock generator delay cells (r1 and r2) by 0.26 V and the second by 1.48 V, far outside the 0.55 V supply of that moment. Each further iterate carried another node out (the comparator reached 36 V by the 12th), and before the 100th the PSP model returned NaN. ngspice then retried at an eighth of the step, but every retry started from the NaN iterate, because capacitors and OSDI devices are evaluated at the last iterate even in the first iteration of a new step. Each retry therefore failed at once, and the step was cut to 3.75e-19 s.
+
+A runaway iterate is not rare, and it is not a fault of the linear solve. In the tt deck without trtol = 1, runaway iterates (an unknown beyond 1 kV) came at 129.4, 145.1 and 254.4 µs and the Newton iteration recovered from each, while the one at 441.9 µs reached NaN and stopped the run at the time recorded for the 320-cycle modulator above. With cshunt = 0.3 fF, Sparse and KLU ran the same 3,310 iterations to the same stop at 3.48 µs. The PSP devices apply no voltage limiting, and ngspice offers no transient limit in their place. Node damping (nodedamping) acts only in the operating point, an iteration limit below 100 is raised to 100 inside the solver (itl4 = 10 and 30 ran the same 3,666 iterations), and OSDI devices get no predictor. The earlier reading that a poor pivot caused the runaway is therefore withdrawn. pivrel = 0.1 stays in the spice options only because the bench figures were taken with it.
+
+Settings that change the matrix move the step times and nothing else. These are schematic runs of the wire-free slow case to 60 µs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Result
+   * - cshunt = 0.1 fF
+     - ran through
+   * - cshunt = 0.3 fF
+     - stop at 3.48 µs
+   * - cshunt = 1 fF
+     - ran through
+   * - KLU
+     - ran through, but the slow vin = 0.148 V case below stopped at 192.0 µs
+   * - diodes (is = 1e-21 A) from every circuit node to -1.2 V and 2.4 V, gmin = 1e-15
+     - stop at 5.33 µs
+   * - 1 S conductance on every circuit node beyond -2 V and 3 V
+     - stop at 5.31 µs, after one iterate went from inside the supply to 4,088 V
+
+tools/newton_reset.c confirms the cause. Preloaded with RESET=1, it replaces an iterate with any unknown beyond 1 kV, or not a number, by the last accepted solution, which is what a simulator with limiting or a restart after a failed step would do. Every stop case then ran through, and the runaway came where the run had stopped before. All are schematic runs of the deck that signoff writes at seed 1, run with ngspice -b, with vin and the stop time changed and the supply current averaged from 270 µs to the stop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Without the reset
+     - With the reset
+   * - wire-free, slow, vin = 0.2 V, to 60 µs (breakpoints, pivrel = 0.1)
+     - stop at 4.80 µs
+     - ran through, runaways reset at 5.08 and 5.33 µs, 24 s
+   * - slow, vin = 0.148 V, to 600 µs (trtol = 1)
+     - stop at 598.2 µs (earlier run)
+     - ran through, runaway reset at 598.22 µs, supply 216.17 nA, 322 s
+   * - slow, vin = -0.2 V, to 1812 µs (trtol = 1)
+     - stop at 1809.06 µs (earlier run)
+     - ran through, runaways reset at 152.8, 809.1, 957.6 and 1715.3 µs, supply 210.82 nA, 920 s
+   * - tt, vin = 0.2 V, to 645 µs, trtol at its default
+     - stop at 441.94 µs, naming inp
+     - ran through, runaways reset at 129.4, 441.9 and 535.7 µs, supply 327.99 nA, 237 s
+
+The reset is a diagnostic and no guard. signoff runs ngspice with its own header and the kit's compiled models, and neither discarding a failed step's iterates nor limiting the PSP terminal voltages can be set from a deck. The guard at the cause therefore needs ngspice itself, either to restart a rejected step from the last accepted solution or to limit Newton steps of devices that have no limiting of their own. Until then modulator_dc keeps trtol = 1, the other clocked benches keep the edge breakpoints, and any bench can stop on an input or seed that it has not met.
+
+With such a guard, modulator_dc could drop trtol = 1. Over 645 µs at tt, vin = 0.2 V, the deck with trtol = 1 took 301 s, 147,364 iterations and 42,313 points for 328.15 nA, and the deck at the default trtol with the reset took 237 s, 122,404 iterations and 25,559 points for 327.99 nA. Both held 19 ones in the 24 decisions of cycles 16 to 39, in a different order, because the loop has not yet settled into its cycle there.
+
 **Benches over their run-time budget.** int1_offset and int1_step carried the whole chain through a 200 µs hold at a 50 ns largest step, and modulator_dc ran 64 settling cycles at trtol = 1. The hold is now 120 µs, because at the slow corner the OTA tail and output common mode settle about 100 µs after the supply ramp (ib1 within 0.2 % by 40 µs). int1_offset fits a line to v1 at the end of phase 2 in cycles 4, 6 and 8 at a 200 ns largest step. The first cycles after the hold add a drift that decays with about 3.5 cycles, so cycle 2 is left out. int1_step kicks in cycles 4 and 5. Neither bench holds the comparator, whose decision the bench drives. modulator_dc settles for 40 cycles at a 300 ns largest step. CPU times on one thread, schematic, on a shared machine:
 
 .. list-table::
