@@ -60,7 +60,7 @@ The budgets are CPU time on one thread: modulator_dc at most 40 minutes a corner
 | int1_offset, a seed | 90 s | 123 to 127 s (seeds 1 to 3, tt) | signoff sim on commit 3acfb7d, loaded machine |
 | int1_step, a corner | 3 min | 2.0 to 2.3 min (tt, slow, fast) | signoff sim on commit 3acfb7d, loaded machine |
 
-modulator_dc is still over its budget. A shorter deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) cut the Newton iterations from about 3,700 to 3,030 a cycle and the cycles from 320 to 296, which extrapolates to about 46 minutes a corner on the machine of run D, but in the whole of CI it stopped with 'timestep too small' at tt and at the slow corner (doc/failures.rst), so the deck is back at 320 cycles and trtol = 1. About 89 % of its time is the PSP model's evaluation. int1_offset and int1_step were cut from about 380 s and 210 s by a 120 µs hold, an offset fitted over cycles 4 to 8 and the comparator left out of their chains. int1_offset still misses its 90 s, because stopping at cycle 6 would move seed 2 by 0.036 mV against the 0.05 mV that the shortened bench may differ from the first one. In run F, with the machine loaded by 15 ngspice runs on 8 cores, int1_step took 246 to 262 s a corner. The whole of CI has not been run on the present commit, so its wall and CPU times are not recorded yet. On commit 00b3d83 it was stopped after 25 minutes, once modulator_dc had stopped at tt and at the slow corner. int1_trim prints the analysis time of each of its two runs, and the run-time report takes the last, so it shows about half of that bench's CPU time.
+modulator_dc is still over its budget. A shorter deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) cut the Newton iterations from about 3,700 to 3,030 a cycle and the cycles from 320 to 296, which extrapolates to about 46 minutes a corner on the machine of run D, but in the whole of CI it stopped with 'timestep too small' at tt and at the slow corner (doc/failures.rst), so the deck is back at 320 cycles and trtol = 1. Those stops come from a runaway Newton iterate that ngspice retries from once it has reached NaN, and no deck option can guard against it (doc/failures.rst). In a 645 µs run at tt the deck at the default trtol, with the runaway reset by a diagnostic library, took 21 % less CPU time than at trtol = 1, a saving that needs that guard in ngspice itself. About 89 % of its time is the PSP model's evaluation. int1_offset and int1_step were cut from about 380 s and 210 s by a 120 µs hold, an offset fitted over cycles 4 to 8 and the comparator left out of their chains. int1_offset still misses its 90 s, because stopping at cycle 6 would move seed 2 by 0.036 mV against the 0.05 mV that the shortened bench may differ from the first one. In run F, with the machine loaded by 15 ngspice runs on 8 cores, int1_step took 246 to 262 s a corner. The whole of CI has not been run on the present commit, so its wall and CPU times are not recorded yet. On commit 00b3d83 it was stopped after 25 minutes, once modulator_dc had stopped at tt and at the slow corner. int1_trim prints the analysis time of each of its two runs, and the run-time report takes the last, so it shows about half of that bench's CPU time.
 
 ## Commands
 
