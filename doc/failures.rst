@@ -81,7 +81,7 @@ The int1_offset seeds 11 to 15 of the deck that signoff writes, with the cells a
 
 **The runaway iterate is kept and retried.** To see the first iterate that goes wrong, the wire-free slow case of the previous entry (modulator_dc as CI ran it on commit 00b3d83, vin = 0.2 V) was rerun to its stop at 4.80 µs with a preloaded library that records every load pass. From the accepted point at 4.80 µs, ngspice tried a 0.27 µs step during the supply ramp. The first iterate moved the outputs of the two clock generator delay cells (r1 and r2) by 0.26 V and the second by 1.48 V, far outside the 0.55 V supply of that moment. Each further iterate carried another node out (the comparator reached 36 V by the 12th), and before the 100th the PSP model returned NaN. ngspice then retried at an eighth of the step, but every retry started from the NaN iterate, because capacitors and OSDI devices are evaluated at the last iterate even in the first iteration of a new step. Each retry therefore failed at once, and the step was cut to 3.75e-19 s.
 
-A runaway iterate is not rare, and it is not a fault of the linear solve. In the tt deck without trtol = 1, runaway iterates (an unknown beyond 1 kV) came at 129.4, 145.1 and 254.4 µs and the Newton iteration recovered from each, while the one at 441.9 µs reached NaN and stopped the run at the time recorded for the 320-cycle modulator above. With cshunt = 0.3 fF, Sparse and KLU ran the same 3,310 iterations to the same stop at 3.48 µs. The PSP devices apply no voltage limiting, and ngspice offers no transient limit in their place. Node damping (nodedamping) acts only in the operating point, an iteration limit below 100 is raised to 100 inside the solver (itl4 = 10 and 30 ran the same 3,666 iterations), and OSDI devices get no predictor. The earlier reading that a poor pivot caused the runaway is therefore withdrawn. pivrel = 0.1 stays in the spice options only because the bench figures were taken with it.
+A runaway iterate is not rare, and it is not a fault of the linear solve. In the tt deck without trtol = 1, runaway iterates (an unknown beyond 1 kV) came at 129.4, 145.1 and 254.4 µs and the Newton iteration recovered from each, while the one at 441.9 µs reached NaN and stopped the run at the time recorded for the 320-cycle modulator above. At trtol = 1 the same deck met no runaway iterate in 645 µs, which is why that setting helps without removing the cause. With cshunt = 0.3 fF, Sparse and KLU ran the same 3,310 iterations to the same stop at 3.48 µs. The PSP devices apply no voltage limiting, and ngspice offers no transient limit in their place. Node damping (nodedamping) acts only in the operating point, an iteration limit below 100 is raised to 100 inside the solver (itl4 = 10 and 30 ran the same 3,666 iterations), and OSDI devices get no predictor. The earlier reading that a poor pivot caused the runaway is therefore withdrawn. pivrel = 0.1 stays in the spice options only because the bench figures were taken with it.
 
 Settings that change the matrix move the step times and nothing else. These are schematic runs of the wire-free slow case to 60 µs:
 
@@ -115,7 +115,7 @@ tools/newton_reset.c confirms the cause. Preloaded with RESET=1, it replaces an 
      - stop at 4.80 µs
      - ran through, runaways reset at 5.08 and 5.33 µs, 24 s
    * - slow, vin = 0.148 V, to 600 µs (trtol = 1)
-     - stop at 598.2 µs (earlier run)
+     - stop at 598.21 µs, naming inp, its only runaway
      - ran through, runaway reset at 598.22 µs, supply 216.17 nA, 322 s
    * - slow, vin = -0.2 V, to 1812 µs (trtol = 1)
      - stop at 1809.06 µs (earlier run)
