@@ -103,7 +103,7 @@ Settings that change the matrix move the step times and nothing else. These are 
    * - 1 S conductance on every circuit node beyond -2 V and 3 V
      - stop at 5.31 µs, after one iterate went from inside the supply to 4,088 V
 
-tools/newton_reset.c confirms the cause. Preloaded with RESET=1, it replaces an iterate with any unknown beyond 1 kV, or not a number, by the last accepted solution, which is what a simulator with limiting or a restart after a failed step would do. Every stop case then ran through, and the runaway came where the run had stopped before. All are schematic runs of the deck that signoff writes at seed 1, run with ngspice -b, with vin and the stop time changed and the supply current averaged from 270 µs to the stop:
+tools/newton_reset.c confirms the cause. Preloaded with RESET=1, it replaces an iterate with any unknown beyond 1 kV, or not a number, by the last accepted solution, which is what a simulator with limiting or a restart after a failed step would do. Every stop case then ran through, and in each case rerun without it the run stopped at a runaway that the reset had caught. All are schematic runs of the deck that signoff writes at seed 1, run with ngspice -b, with vin and the stop time changed and the supply current averaged from 270 µs to the stop:
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ tools/newton_reset.c confirms the cause. Preloaded with RESET=1, it replaces an 
 
 The reset is a diagnostic and no guard. signoff runs ngspice with its own header and the kit's compiled models, and neither discarding a failed step's iterates nor limiting the PSP terminal voltages can be set from a deck. The guard at the cause therefore needs ngspice itself, either to restart a rejected step from the last accepted solution or to limit Newton steps of devices that have no limiting of their own. Until then modulator_dc keeps trtol = 1, the other clocked benches keep the edge breakpoints, and any bench can stop on an input or seed that it has not met.
 
-With such a guard, modulator_dc could drop trtol = 1. Over 645 µs at tt, vin = 0.2 V, the deck with trtol = 1 took 301 s, 147,364 iterations and 42,313 points for 328.15 nA, and the deck at the default trtol with the reset took 237 s, 122,404 iterations and 25,559 points for 327.99 nA. Both held 19 ones in the 24 decisions of cycles 16 to 39, in a different order, because the loop has not yet settled into its cycle there.
+With such a guard, modulator_dc could drop trtol = 1. Over 645 µs at tt, vin = 0.2 V, the deck with trtol = 1 took 301 s, 147,364 iterations and 42,313 points for 328.15 nA, and the deck at the default trtol with the reset took 237 s, 122,404 iterations and 25,559 points for 327.99 nA. Both held 19 ones in the 24 decisions of cycles 16 to 39, in a different order, while the loop is still settling.
 
 **Benches over their run-time budget.** int1_offset and int1_step carried the whole chain through a 200 µs hold at a 50 ns largest step, and modulator_dc ran 64 settling cycles at trtol = 1. The hold is now 120 µs, because at the slow corner the OTA tail and output common mode settle about 100 µs after the supply ramp (ib1 within 0.2 % by 40 µs). int1_offset fits a line to v1 at the end of phase 2 in cycles 4, 6 and 8 at a 200 ns largest step. The first cycles after the hold add a drift that decays with about 3.5 cycles, so cycle 2 is left out. int1_step kicks in cycles 4 and 5. Neither bench holds the comparator, whose decision the bench drives. modulator_dc settles for 40 cycles at a 300 ns largest step. CPU times on one thread, schematic, on a shared machine:
 
