@@ -118,7 +118,7 @@ tools/newton_reset.c confirms the cause. Preloaded with RESET=1, it replaces an 
      - stop at 598.21 µs, naming inp, its only runaway
      - ran through, runaway reset at 598.22 µs, supply 216.17 nA, 322 s
    * - slow, vin = -0.2 V, to 1812 µs (trtol = 1)
-     - stop at 1809.06 µs (earlier run)
+     - stop at 1809.06 µs, naming clk, after runaways at 152.8, 1262.2 and 1715.3 µs that the iteration survived
      - ran through, runaways reset at 152.8, 809.1, 957.6 and 1715.3 µs, supply 210.82 nA, 920 s
    * - tt, vin = 0.2 V, to 645 µs, trtol at its default
      - stop at 441.94 µs, naming inp
