@@ -50,13 +50,30 @@ XMPBP loadp boost vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3  ; three boost units
 XMPBN loadn boost vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3
 
 * Common-mode sense
-XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1  ; 0.5 ib
-XMNS1 vdd outp cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
-XMNS2 cmref vocm cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
-XMNT2 cmtail2 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1
-XMNS3 vdd outn cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
-XMNS4 cmref vocm cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
-XMPCM cmref cmref vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+* Two diodes in each source spread the pair's exponential over about 0.2 V,
+* so the pair stays short of full steering at the signal peak.
+XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1  ; reference unit, 1 ib
+XMNS1 cmout outp cms1 vss sg13_lv_nmos w=4u l=1u ng=1  ; wide, for headroom at the slow corner
+XMND1A cms1 cms1 cmd1 vss sg13_lv_nmos w=4u l=1u ng=1
+XMND1B cmd1 cmd1 cmtail1 vss sg13_lv_nmos w=4u l=1u ng=1
+XMNS2 cmref vocm cms2 vss sg13_lv_nmos w=4u l=1u ng=1
+XMND2A cms2 cms2 cmd2 vss sg13_lv_nmos w=4u l=1u ng=1
+XMND2B cmd2 cmd2 cmtail1 vss sg13_lv_nmos w=4u l=1u ng=1
+XMNT2 cmtail2 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNS3 cmout outn cms3 vss sg13_lv_nmos w=4u l=1u ng=1
+XMND3A cms3 cms3 cmd3 vss sg13_lv_nmos w=4u l=1u ng=1
+XMND3B cmd3 cmd3 cmtail2 vss sg13_lv_nmos w=4u l=1u ng=1
+XMNS4 cmref vocm cms4 vss sg13_lv_nmos w=4u l=1u ng=1
+XMND4A cms4 cms4 cmd4 vss sg13_lv_nmos w=4u l=1u ng=1
+XMND4B cmd4 cmd4 cmtail2 vss sg13_lv_nmos w=4u l=1u ng=1
+
+* Output-side current returned into the sense diode
+* A third of the output-side current is mirrored into cmref, so the diode carries
+* the difference and the loop gain is twice that of the diode alone. A larger
+* share lowers the cmref pole below the OTA2 phase-1 common-mode crossover.
+XMPCO cmout cmout vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3  ; three units
+XMPCK cmref cmout vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1  ; one unit
+XMPCM cmref cmref vdd vdd sg13_lv_pmos w=1.03u l=2u ng=1  ; the loads take about 2.6 times its current
 
 * Detector pairs
 XMPDT1 dtail1 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib
