@@ -1,8 +1,6 @@
 * OTA loop gain with its integrator load
 .param stage=1 phase=2
 
-* Integrator load for this stage and phase
-
 * Supplies and references
 Vdd vdd 0 {vdd}
 Vota vdd vddota 0
@@ -34,14 +32,24 @@ Ibn 0 fbn DC 0 AC 0
 * Capacitor sides in um for cap_cmim at 1.5 fF/um2 plus perimeter
 XCfp fbp inn cap_cmim w={stage==1 ? 23.04u : 16.28u} l={stage==1 ? 23.04u : 16.28u}
 XCfn fbn inp cap_cmim w={stage==1 ? 23.04u : 16.28u} l={stage==1 ? 23.04u : 16.28u}
-XCsp inn 0 cap_cmim w={phase==2 ? (stage==1 ? 12.03u : 14.09u) : (stage==1 ? 3.51u : 1.16u)} l={phase==2 ? (stage==1 ? 12.03u : 14.09u) : (stage==1 ? 3.51u : 1.16u)}
-XCsn inp 0 cap_cmim w={phase==2 ? (stage==1 ? 12.03u : 14.09u) : (stage==1 ? 3.51u : 1.16u)} l={phase==2 ? (stage==1 ? 12.03u : 14.09u) : (stage==1 ? 3.51u : 1.16u)}
-XWsp inn 0 cparasitic c={stage==1 ? 5f : 8f}
-XWsn inp 0 cparasitic c={stage==1 ? 5f : 8f}
+
+* Summing node
+* phase 2: Cs1 and Ca in series with the trim array (218 fF), or Cs2 and Cd2 (300 fF)
+* phase 1: the right plates are off, only the drains of the open switches remain (2 fF)
+XCsp inn 0 cap_cmim w={phase==2 ? (stage==1 ? 12.03u : 14.09u) : 1.14u} l={phase==2 ? (stage==1 ? 12.03u : 14.09u) : 1.14u}
+XCsn inp 0 cap_cmim w={phase==2 ? (stage==1 ? 12.03u : 14.09u) : 1.14u} l={phase==2 ? (stage==1 ? 12.03u : 14.09u) : 1.14u}
+* summing-node wire, plus the right-plate wire in phase 2
+XWsp inn 0 cparasitic c={phase==2 ? 9f : 5f}
+XWsn inp 0 cparasitic c={phase==2 ? 9f : 5f}
+
+* Output
+* stage 1 phase 1: Cs2 (200 fF); otherwise the open sampling switches or the comparator input (2 fF)
 XClp fbp 0 cap_cmim w={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u} l={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u}
 XCln fbn 0 cap_cmim w={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u} l={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u}
-XWlp fbp 0 cparasitic c={stage==1 ? (phase==1 ? 15f : 50f) : 30f}
-XWln fbn 0 cparasitic c={stage==1 ? (phase==1 ? 15f : 50f) : 30f}
+* stage 1: int1 and top-level output wires (20 fF), plus the Cs2 left-plate wire in phase 1
+* stage 2: int2 output wire and the comparator input (30 fF)
+XWlp fbp 0 cparasitic c={stage==1 ? (phase==1 ? 24f : 20f) : 30f}
+XWln fbn 0 cparasitic c={stage==1 ? (phase==1 ? 24f : 20f) : 30f}
 
 .control
 op
@@ -95,5 +103,6 @@ let cm_pm_deg = 180 + phcm
 echo "cm_pm_deg = $&cm_pm_deg"
 let cm_crossover_khz = fcm/1000
 echo "cm_crossover_khz = $&cm_crossover_khz"
+rusage time
 .endc
 .end
