@@ -31,6 +31,8 @@ OTA
 
 **Replica ratio set by length.** A replica halved by doubling one device's length took less than the detector current, so the boost stayed on at rest at every corner. The replica mirror now uses equal lengths and two identical output devices.
 
+**Common-mode sense steered at the signal peak.** With the differential output held at 0.27 V, ota_cm read an output common-mode error of -77.8 mV (OTA1) and -74.2 mV (OTA2) at tt, -123.0 mV at the slow corner and -146.5 mV at the fast corner, on the schematic. The sense pairs ran at about 3 nA a device in deep weak inversion, so each pair was almost fully steered at ±135 mV a side. Their tails were narrow 0.6/10 µm devices that mirrored 0.46 ib at the slow corner and 0.79 ib at the fast corner, so the diode current that the loads needed was 11 to 33 % off the sense current at balance. Two diodes now sit in each sense device's source, which spreads the pair over about ±0.2 V, the tails are single reference units, and a third of the output-side current returns into the sense diode to double the loop gain. Returning half of it instead, or halving the tails, put the cmref pole under OTA2's phase-1 common-mode crossover, and cm_pm_deg fell to 58° and 47°.
+
 **Input drift in the AC bench.** With 1e12 Ω common-mode resistors the inputs drifted to 0.76 V, because gate leakage at the picoampere level dominates. 1e10 Ω holds them within a few millivolts.
 
 Clock generator and comparator
