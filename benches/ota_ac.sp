@@ -18,9 +18,13 @@ XMD2 ib2d ib2d 0 0 sg13_lv_nmos w=1.2u l=10u ng=1
 
 Xdut vddota 0 inp inn outp outn vocm ib ota
 
-* Input common mode through a large resistor, a DC path only
-Rcmp inp vcmi 1e10
-Rcmn inn vcmi 1e10
+* Input common mode through a large inductor
+* A 1e10 Ohm resistor let the operating point stop with OTA2's inputs 0.1 V above
+* vcmi at the slow corner, since the Newton check is on voltages and the residual
+* current through the resistor went unchecked. The inductor holds vcmi exactly at
+* DC and is above 6 GOhm from 1 Hz.
+Lcmp inp vcmi 1e9
+Lcmn inn vcmi 1e9
 
 * Loop break at the outputs, OTA side outp and outn
 Vbp fbp outp DC 0 AC 0
