@@ -114,8 +114,8 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R21
      - The common-mode sense pairs have a linear range near ±35 mV, while int1's outputs swing ±136 mV a side at the -6 dBFS peak, so the output common mode can move by about 57 mV
      - moderate
-     - Two diodes in each sense device's source give a linear range of about ±0.2 V, the sense tails are reference units, and a third of the output-side current returns into the sense diode
-     - ota_cm_error in ota_cm, the differential output held at 0.27 V, at most 20 mV for both stages at every corner: met at tt and at the slow corner, missed at the fast corner (listed in signoff/pending)
+     - Each output is sensed by two offset pairs with two diodes in each source, whose common-mode gain stays within 3 % to ±0.135 V and at 84 % at ±0.2 V, and a slow integrator that compares the two sense diodes trims a share of the load current, so the sense currents still sum into the diode of the controlled loads
+     - ota_cm_error in ota_cm, differential output held at 0.27 V, at most 20 mV for both stages at every corner
    * - R22
      - The replica sink takes 0.48 ib against the detector's 0.40 ib, a 20 % margin, while 1 µm² detector devices and unequal mirrors give the ratio a σ near 7 %
      - moderate
@@ -144,7 +144,7 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R27
      - clockgen_tran, ota_ac and comparator_tran loaded the phase lines, the OTA and the comparator inputs unlike the circuit, and step_mv and boost_delay_us had no limit
      - minor
-     - clockgen_tran carries the counted switch gates (p1 6, p2 4, p1d 10, p2d 6, da and db 4 each), comparator_tran 40 fF on each input, ota_ac the loads counted from int1 and int2 in each phase, and project rows hold the step and the boost delay
+     - clockgen_tran carries the counted switch gates (p1 6, p2 4, p1d 10, p2d 6, da and db 4 each), comparator_tran 40 fF on each input, ota_ac the loads counted from int1 and int2 in each phase with its inputs held at vcmi by inductors, and project rows hold the step and the boost delay
      - clock_nonoverlap, clock_lag, comparator_resolve, ota_gain, ota_phase_margin, ota_cm_phase_margin, step_size (190 to 210 mV) and boost_delay (at most 1 µs) at every corner
    * - R28
      - The benches stopped with 'timestep too small' at clock edges on seeds and inputs they had not met, because a PSP Newton iterate ran away and the model returned NaN

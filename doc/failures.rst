@@ -31,7 +31,15 @@ OTA
 
 **Replica ratio set by length.** A replica halved by doubling one device's length took less than the detector current, so the boost stayed on at rest at every corner. The replica mirror now uses equal lengths and two identical output devices.
 
-**Common-mode sense steered at the signal peak.** With the differential output held at 0.27 V, ota_cm read an output common-mode error of -77.8 mV (OTA1) and -74.2 mV (OTA2) at tt, -123.0 mV at the slow corner and -146.5 mV at the fast corner, on the schematic. The sense pairs ran at about 3 nA a device in deep weak inversion, so each pair was almost fully steered at ±135 mV a side. Their tails were narrow 0.6/10 µm devices that mirrored 0.46 ib at the slow corner and 0.79 ib at the fast corner, so the diode current that the loads needed was 11 to 33 % off the sense current at balance. Two diodes now sit in each sense device's source, which spreads the pair over about ±0.2 V, the tails are single reference units, and a third of the output-side current returns into the sense diode to double the loop gain. Returning half of it instead, or halving the tails, put the cmref pole under OTA2's phase-1 common-mode crossover, and cm_pm_deg fell to 58° and 47°.
+**Common-mode sense steered at the signal peak.** With the differential output held at 0.27 V, ota_cm read an output common-mode error of -77.8 mV (OTA1) and -74.2 mV (OTA2) at tt, down to -123.0 mV at the slow corner and -146.5 mV at the fast corner (schematic, seed 1). The sense pairs ran at about 3 nA a device in deep weak inversion, and their common-mode gain at ±135 mV a side was 7 % of its rest value. Their tails were 0.6/10 µm devices that mirrored 0.46 ib at the slow corner and 0.79 ib at the fast corner. The pairs now carry two diodes in each source and come in offset pairs of 4:1 width, and the tails are stacks of the reference unit.
+
+**Proportional sense too weak for the fast corner.** The widened sense alone, with a third of the output-side current returned into the sense diode for gain, read 3.9 to 8.1 mV at tt and -11.3 to -2.8 mV at the slow corner, but -29.6 mV (OTA1) and -59.8 mV (OTA2) at the fast corner. There the standing boost current in the folding sinks asks the loads for about 30 % more current than the sense supplies at balance. More gain in the proportional loop was not available, because the loop gain a sense diode can pass is set by its current over the capacitance of the load gates, and returning half of the output-side current, or halving the sense tails, took cm_pm_deg of OTA2 in phase 1 to 58° and 47°. A slow integrator now compares the output-side and vocm-side sense diodes and drives a small share of each load, and ota_cm reads -4.5 to 3.3 mV at every corner.
+
+**Integrator capacitor that leaked.** The first integrator used a 7 µm by 7 µm NMOS gate as its capacitor. At 0.84 V it leaked 2.75 nA through the gate, more than the integrator's own 2.5 nA tail, and the outputs went to the supply rail at tt. The capacitor is now a MIM capacitor.
+
+**Integrator offset at the fast corner.** With 2/2 µm input devices the integrator's pair sat with 59 mV across one drain at the fast corner, under the four thermal voltages that saturation needs, and the 3 to 6 mV of offset this made left the two sense currents 8 to 19 % apart. The pair is now 0.5/8 µm, whose higher gate voltage leaves its drains saturated. An earlier version compared copies of the two sense currents through an NMOS mirror and failed the same way, because its diode sat at 0.08 V against 0.94 V at the output, and the mirror gave 16 to 21 % more current than its diode.
+
+**Input drift in the AC bench at the slow corner.** ota_ac held OTA2's inputs to vcmi through 1e10 Ω, and at the slow corner the operating point stopped with the inputs at 0.51 V on the original OTA and 0.56 V on the new one, and OTA2 read 67 to 73 nA instead of 55 nA. The op converged on node voltages while the current through the resistors was not checked, and inserting 0 V sources in the same netlist moved the solution back to 0.453 V. The bench now holds the inputs through 1e9 H inductors, which fix them at vcmi at DC and present over 6 GΩ from 1 Hz up.
 
 **Input drift in the AC bench.** With 1e12 Ω common-mode resistors the inputs drifted to 0.76 V, because gate leakage at the picoampere level dominates. 1e10 Ω holds them within a few millivolts.
 
