@@ -58,7 +58,7 @@ XMNTPA4 cmtpa ib cmtpa3 vss sg13_lv_nmos w=1.2u l=10u ng=1  ; four reference uni
 XMNTPA3 cmtpa3 ib cmtpa2 vss sg13_lv_nmos w=1.2u l=10u ng=1
 XMNTPA2 cmtpa2 ib cmtpa1 vss sg13_lv_nmos w=1.2u l=10u ng=1
 XMNTPA1 cmtpa1 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNSOPA cmout outp csopa vss sg13_lv_nmos w=4u l=1u ng=4  ; four units against one, twice the width halves the common-mode margin
+XMNSOPA cmout outp csopa vss sg13_lv_nmos w=4u l=1u ng=4  ; four units against one, wider units slow the diode nodes
 XMNDOPAA csopa csopa cdopa vss sg13_lv_nmos w=4u l=1u ng=4
 XMNDOPAB cdopa cdopa cmtpa vss sg13_lv_nmos w=4u l=1u ng=4
 XMNSRPA cmref vocm csrpa vss sg13_lv_nmos w=1u l=1u ng=1
