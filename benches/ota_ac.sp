@@ -47,13 +47,13 @@ XWsp inn 0 cparasitic c={phase==2 ? 9f : 5f}
 XWsn inp 0 cparasitic c={phase==2 ? 9f : 5f}
 
 * Output
-* stage 1 phase 1: Cs2 (200 fF); otherwise the open sampling switches or the comparator input (2 fF)
+* Cs2 (200 fF) in stage 1 phase 1, otherwise open switches or the comparator gate (2 fF)
 XClp fbp 0 cap_cmim w={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u} l={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u}
 XCln fbn 0 cap_cmim w={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u} l={phase==1 ? (stage==1 ? 11.49u : 1.16u) : 1.16u}
 * stage 1: int1 and top-level output wires (20 fF), plus the Cs2 left-plate wire in phase 1
-* stage 2: int2 output wire and the comparator input (30 fF)
-XWlp fbp 0 cparasitic c={stage==1 ? (phase==1 ? 24f : 20f) : 30f}
-XWln fbn 0 cparasitic c={stage==1 ? (phase==1 ? 24f : 20f) : 30f}
+* stage 2: int2 output wire (10 fF) and the rest of the 1 um2 comparator gate (8 fF)
+XWlp fbp 0 cparasitic c={stage==1 ? (phase==1 ? 24f : 20f) : 18f}
+XWln fbn 0 cparasitic c={stage==1 ? (phase==1 ? 24f : 20f) : 18f}
 
 .control
 op
