@@ -87,7 +87,10 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc when tdb=0 fall=1
 meas ac phc find tph at=fc
+* Wrap the margin into -180 to 180 degrees, because cph starts from the phase
+* at 1 Hz, which sits near -180 degrees once the common-mode integrator acts.
 let pm_deg = 180 + phc
+let pm_deg = pm_deg - 360*floor((pm_deg + 180)/360)
 echo "pm_deg = $&pm_deg"
 let crossover_khz = fc/1000
 echo "crossover_khz = $&crossover_khz"
@@ -104,6 +107,7 @@ let tcmph = 180/pi*cph(tcm)
 meas ac fcm when tcmdb=0 fall=1
 meas ac phcm find tcmph at=fcm
 let cm_pm_deg = 180 + phcm
+let cm_pm_deg = cm_pm_deg - 360*floor((cm_pm_deg + 180)/360)
 echo "cm_pm_deg = $&cm_pm_deg"
 let cm_crossover_khz = fcm/1000
 echo "cm_crossover_khz = $&cm_crossover_khz"

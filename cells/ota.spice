@@ -119,7 +119,7 @@ XMNIA cimir cmref citail vss sg13_lv_nmos w=0.5u l=8u ng=1  ; narrow and long, s
 XMNIB cmint cmout citail vss sg13_lv_nmos w=0.5u l=8u ng=1
 XMPIA cimir cimir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 XMPIB cmint cimir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-XCint vdd cmint cap_cmim w=9u l=9u  ; 120 fF, less takes the fast-corner common-mode margin toward 60 degrees
+XCint vdd cmint cap_cmim w=12.7u l=12.7u  ; 245 fF, 120 fF takes the fast-corner common-mode margin to 60 degrees
 * Use a MIM capacitor here, because a MOS gate of this size leaks nanoamperes
 * into the node and pinned the outputs at the rail.
 XMPFP loadp cmint vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; trimmed share, 0.1 ib at tt and about 1 ib at the fast corner
