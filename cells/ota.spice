@@ -20,18 +20,56 @@ XMPCB cpmid cpmid vdd vdd sg13_lv_pmos w=4u l=1u ng=1  ; deep weak inversion, se
 XMPCA cascp cascp cpmid vdd sg13_lv_pmos w=0.4u l=2u ng=1
 
 * Tail
-XMPT tail pbias vdd vdd sg13_lv_pmos w=10u l=10u ng=5  ; 5 ib, the standing boost adds about 0.5 ib
-XMPTB tail boost vdd vdd sg13_lv_pmos w=3u l=0.5u ng=6  ; six boost units, short for a small boost node
+XMPT tail pbias vdd vdd sg13_lv_pmos w=10u l=10u ng=5  ; 5 ib
+XMPTB tail boost vdd vdd sg13_lv_pmos w=1.8u l=0.3u ng=6  ; six boost units, short for a small boost node, off at rest
 
 * Input pair
 XMP1 foldn inp tail vdd sg13_lv_pmos w=4u l=5u ng=1  ; 20 um2 for offset
 XMP2 foldp inn tail vdd sg13_lv_pmos w=4u l=5u ng=1
 
 * Folding sinks
-XMNSP foldp ib vss vss sg13_lv_nmos w=6u l=10u ng=5  ; 5 ib, 60 um2 for offset
-XMNSN foldn ib vss vss sg13_lv_nmos w=6u l=10u ng=5
-XMNBP foldp boostn vss vss sg13_lv_nmos w=3u l=2u ng=6  ; six boost units, half the tail boost plus the load boost
-XMNBN foldn boostn vss vss sg13_lv_nmos w=3u l=2u ng=6
+XMNSP0A foldp ib snp0 vss sg13_lv_nmos w=1.2u l=10u ng=1  ; ten stacks of two bias units, 5 ib on 240 um2 for offset and flicker
+XMNSP0B snp0 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP1A foldp ib snp1 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP1B snp1 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP2A foldp ib snp2 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP2B snp2 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP3A foldp ib snp3 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP3B snp3 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP4A foldp ib snp4 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP4B snp4 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP5A foldp ib snp5 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP5B snp5 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP6A foldp ib snp6 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP6B snp6 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP7A foldp ib snp7 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP7B snp7 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP8A foldp ib snp8 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP8B snp8 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP9A foldp ib snp9 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSP9B snp9 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN0A foldn ib snn0 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN0B snn0 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN1A foldn ib snn1 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN1B snn1 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN2A foldn ib snn2 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN2B snn2 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN3A foldn ib snn3 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN3B snn3 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN4A foldn ib snn4 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN4B snn4 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN5A foldn ib snn5 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN5B snn5 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN6A foldn ib snn6 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN6B snn6 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN7A foldn ib snn7 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN7B snn7 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN8A foldn ib snn8 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN8B snn8 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN9A foldn ib snn9 vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNSN9B snn9 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
+XMNBP foldp boostn vss vss sg13_lv_nmos w=3u l=1u ng=6  ; six boost units, half the tail boost plus the load boost
+XMNBN foldn boostn vss vss sg13_lv_nmos w=3u l=1u ng=6
 
 * NMOS cascodes
 XMNKP outp cascn foldp vss sg13_lv_nmos w=6u l=2u ng=1  ; three times the bias density lifts the folding nodes
@@ -44,10 +82,10 @@ XMPKN outn cascp loadn vdd sg13_lv_pmos w=2u l=2u ng=1
 * PMOS loads
 XMPLP loadp pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib fixed share
 XMPLN loadn pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-XMPMP loadp cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=1  ; 1.5 ib under common-mode control, three times the sense diode
-XMPMN loadn cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=1
-XMPBP loadp boost vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3  ; three boost units
-XMPBN loadn boost vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=3
+XMPMP loadp cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=3  ; 1.5 ib under common-mode control, three units of the sense diode, longer costs common-mode phase margin
+XMPMN loadn cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=3
+XMPBP loadp boost vdd vdd sg13_lv_pmos w=0.9u l=0.3u ng=3  ; three boost units
+XMPBN loadn boost vdd vdd sg13_lv_pmos w=0.9u l=0.3u ng=3
 
 * Common-mode sense
 XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1  ; 0.5 ib
@@ -60,54 +98,64 @@ XMPCM cmref cmref vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 
 * Detector pairs
 XMPDT1 dtail1 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib
-XMPDA1 vss inp dtail1 vdd sg13_lv_pmos w=4u l=1u ng=1  ; 4:1 sets a 47 mV dead zone
-XMPDA2 detect inn dtail1 vdd sg13_lv_pmos w=1u l=1u ng=1
+XMPDA1 vss inp dtail1 vdd sg13_lv_pmos w=8u l=2u ng=4  ; four 4 um2 units against one set a 47 mV dead zone
+XMPDA2 detect inn dtail1 vdd sg13_lv_pmos w=2u l=2u ng=1
 XMPDT2 dtail2 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-XMPDB1 vss inn dtail2 vdd sg13_lv_pmos w=4u l=1u ng=1
-XMPDB2 detect inp dtail2 vdd sg13_lv_pmos w=1u l=1u ng=1
+XMPDB1 vss inn dtail2 vdd sg13_lv_pmos w=8u l=2u ng=4
+XMPDB2 detect inp dtail2 vdd sg13_lv_pmos w=2u l=2u ng=1
 
 * Replica of the resting detector current
-XMPRT1 rtail1 pbias vdd vdd sg13_lv_pmos w=1u l=20u ng=1  ; 0.25 ib
-XMPRA1 vss inp rtail1 vdd sg13_lv_pmos w=3u l=1u ng=1  ; 3:2 passes 0.4, as 4:1 passes 0.2 twice
-XMPRA2 replica inp rtail1 vdd sg13_lv_pmos w=2u l=1u ng=1
-XMPRT2 rtail2 pbias vdd vdd sg13_lv_pmos w=1u l=20u ng=1
-XMPRB1 vss inn rtail2 vdd sg13_lv_pmos w=3u l=1u ng=1
-XMPRB2 replica inn rtail2 vdd sg13_lv_pmos w=2u l=1u ng=1
+XMPRT1A rtail1 pbias rt1 vdd sg13_lv_pmos w=2u l=10u ng=1  ; two bias units in series, 0.5 ib
+XMPRT1B rt1 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPRA1 vss inp rtail1 vdd sg13_lv_pmos w=8u l=2u ng=4
+XMPRA2 replica inp rtail1 vdd sg13_lv_pmos w=2u l=2u ng=1
+XMPRT2A rtail2 pbias rt2 vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPRT2B rt2 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPRB1 vss inn rtail2 vdd sg13_lv_pmos w=8u l=2u ng=4
+XMPRB2 replica inn rtail2 vdd sg13_lv_pmos w=2u l=2u ng=1
 
 * Subtract the replica from the detector
-XMNRD replica replica vss vss sg13_lv_nmos w=0.5u l=14u ng=1  ; long so 0.2 ib stays well above the ff off current
-XMNRM1 detect replica vss vss sg13_lv_nmos w=0.6u l=14u ng=1  ; the pair takes 2.4 times the replica, because narrow-width effects eat part of the ratio at ff
-XMNRM2 detect replica vss vss sg13_lv_nmos w=0.6u l=14u ng=1
-XMPDC excess vss detect detect sg13_lv_pmos w=0.3u l=2u ng=1  ; own well, opens only once the detector beats the replica, long against leakage at ff
+XMNRD replica replica vss vss sg13_lv_nmos w=0.9u l=14u ng=3  ; three 4.2 um2 units, low density so the diode stays saturated at ff and 70 C
+XMNRM detect replica vss vss sg13_lv_nmos w=2.4u l=14u ng=8  ; eight units, a third above the resting detector
+XMPDC excess vss detect detect sg13_lv_pmos w=1u l=0.5u ng=1  ; own well, opens once the detector beats the replica, wide so detect need not climb far
 
 * Excess mirror
-XMNDD4 excess excess dd3 vss sg13_lv_nmos w=0.15u l=3u ng=1  ; stack of four units against one output gives a gain of 4 on little gate area
-XMNDD3 dd3 excess dd2 vss sg13_lv_nmos w=0.15u l=3u ng=1
-XMNDD2 dd2 excess dd1 vss sg13_lv_nmos w=0.15u l=3u ng=1
-XMNDD1 dd1 excess vss vss sg13_lv_nmos w=0.15u l=3u ng=1
-XMNDM dmid excess vss vss sg13_lv_nmos w=0.15u l=3u ng=1  ; 3 um long holds its Vgs = 0 leakage near 2 nA at ff, longer slows the excess node
+XMNDD4 excess excess dd3 vss sg13_lv_nmos w=0.15u l=1.5u ng=1  ; stack of four units against two outputs gives a gain of 8 on little gate area
+XMNDD3 dd3 excess dd2 vss sg13_lv_nmos w=0.15u l=1.5u ng=1
+XMNDD2 dd2 excess dd1 vss sg13_lv_nmos w=0.15u l=1.5u ng=1
+XMNDD1 dd1 excess vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1
+XMNDM1 dmid excess vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1  ; short for a fast excess node, the leak cancel takes its Vgs = 0 leakage
+XMNDM2 dmid excess vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1
 XMNDK boost cascn dmid vss sg13_lv_nmos w=1u l=1u ng=1
 
 * Leak cancel
-* XMNDM sits at Vgs = 0 at rest and its channel leaks about 0.1 ib at ff and 70 C,
-* which the boost mirror multiplies into the tail. An unbiased copy with the same
-* cascode draws the same leak, and a PMOS mirror returns it to the boost node.
-XMNLK lkmid vss vss vss sg13_lv_nmos w=0.15u l=3u ng=1  ; copy of XMNDM with its gate at vss
+* XMNDM1 and XMNDM2 sit at Vgs = 0 at rest, and their short channels leak at ff and
+* 70 C. An unbiased copy with the same cascode draws the same leak, and a PMOS
+* mirror returns it to the boost node.
+XMNLK1 lkmid vss vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1  ; copies of XMNDM1 and XMNDM2 with their gates at vss
+XMNLK2 lkmid vss vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1
 XMNLKK leak cascn lkmid vss sg13_lv_nmos w=1u l=1u ng=1  ; copy of XMNDK
 XMPLD leak leak vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 XMPLM boost leak vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 
 * Boost mirror
-XMNST6 stmid ib st5 vss sg13_lv_nmos w=0.3u l=12u ng=1  ; stack of six, about 0.04 ib keeps the boost mirror awake
-XMNST5 st5 ib st4 vss sg13_lv_nmos w=0.3u l=12u ng=1
-XMNST4 st4 ib st3 vss sg13_lv_nmos w=0.3u l=12u ng=1
-XMNST3 st3 ib st2 vss sg13_lv_nmos w=0.3u l=12u ng=1
-XMNST2 st2 ib st1 vss sg13_lv_nmos w=0.3u l=12u ng=1
-XMNST1 st1 ib vss vss sg13_lv_nmos w=0.3u l=12u ng=1
-XMNSK boost cascn stmid vss sg13_lv_nmos w=1u l=1u ng=1
-XMPBD boost boost vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1  ; one unit, the tail takes six
-XMPBX boostn boost vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2  ; two units
-XMNBD boostn boostn vss vss sg13_lv_nmos w=1u l=2u ng=2  ; two units, the sinks take three times
+* Hold the boost node at vdd at rest with a pull-up of about 0.4 ib, so the short
+* boost devices carry no current and add no offset. A trickle of a sixteenth of that
+* keeps the excess node awake, and the excess mirror turns it into half the pull-up.
+XMPBK1 boost pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1  ; two units, about 0.4 ib
+XMPBK2 boost pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPWK8 excess pbias wk7 vdd sg13_lv_pmos w=0.4u l=10u ng=1  ; stack of eight of the same unit
+XMPWK7 wk7 pbias wk6 vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPWK6 wk6 pbias wk5 vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPWK5 wk5 pbias wk4 vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPWK4 wk4 pbias wk3 vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPWK3 wk3 pbias wk2 vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPWK2 wk2 pbias wk1 vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPWK1 wk1 pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPBD boost boost vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1  ; one unit, the tail takes six
+XMPBX boostn boost vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=2  ; two units
+XMNBD boostn boostn vss vss sg13_lv_nmos w=1u l=1u ng=2  ; two units, the sinks take three times
+XMNBK boostn ib vss vss sg13_lv_nmos w=0.15u l=10u ng=1  ; holds boostn at vss at rest
 
 * Wire loads
 Xw1 foldp vss cparasitic c=3f
