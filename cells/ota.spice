@@ -155,7 +155,6 @@ XMPWK1 wk1 pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1
 XMPBD boost boost vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1  ; one unit, the tail takes six
 XMPBX boostn boost vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=2  ; two units
 XMNBD boostn boostn vss vss sg13_lv_nmos w=1u l=1u ng=2  ; two units, the sinks take three times
-XMNBK boostn ib vss vss sg13_lv_nmos w=0.15u l=10u ng=1  ; holds boostn at vss at rest
 
 * Wire loads
 Xw1 foldp vss cparasitic c=3f
