@@ -18,6 +18,15 @@ OTA bias
 
 The OTA makes its NMOS cascode gate (cascn) from a copy of the PMOS cascode reference, which the incoming ib sets directly. The PMOS bias (pbias) is mirrored from ib through a cascode on cascn, so a cascn fed from pbias would close a loop with a state that carries no current. That state appeared in a transient from power-up at the slow corner.
 
+OTA offset and boost
+--------------------
+
+Each folding sink is ten stacks of two bias units (1.2 µm by 10 µm) in parallel, 5 ib on 240 µm², so the ratio is still set by count and the sinks no longer dominate the offset. The common-mode-controlled loads stay at 2 µm, three units of the 1 µm by 2 µm sense diode (XMPCM) each, so each load carries three times the current of XMPCM. At 4 µm the extra gate area on cmref cut the common-mode phase margin of stage 2 in phase 1 to 52 degrees.
+
+The boost devices carry no current at rest, so the resting tail is the 5 ib of the tail mirror alone and no longer the 6 ib of the plan. The boost node is held at vdd by a pull-up of about 0.4 ib, and a kick must outrun it before the boost diode conducts. The boost mirror keeps a standing current only in the excess node, where a stack of eight pull-up units gives a trickle of a sixteenth of that pull-up, and the excess mirror (gain 8) turns it into half of it. The rectifier between the detector and the excess node is 1 µm by 0.5 µm, so the detector node need not climb far before the excess flows.
+
+The detector and its replica are built from the same 2 µm by 2 µm PMOS units, four against one in each pair. The detector tails are one bias unit (1 ib) and the replica tails are two in series (0.5 ib), and the replica mirror takes eight units against three in its diode, which sinks a third more than the resting detector current. The mirror units are 0.3 µm by 14 µm. At 1 µm by 8 µm the diode carried 0.4 ib at a Vgs of 25 mV at ff and 70 °C, sat in triode, and the mirror passed 4.3 times the replica in place of 2.67.
+
 Budgets
 -------
 

@@ -109,8 +109,8 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R20
      - The folding sinks carry 5 ib against about 2.75 ib in each input device, so their mismatch and noise reach the input about 1.8 times larger; σ of the untrimmed offset measured 2.3 mV over 17 seeds, and noise left 0.5 to 2 dB on the 68 dB row
      - serious
-     - Sinks of about 240 µm² as series stacks of the bias unit, longer common-mode-controlled loads, boost devices without current at rest, σ ≤ 1.5 mV over 100 seeds as the design target
-     - offset_untrimmed on 10 seeds, a mismatch-free offset row, the 100-seed `make mismatch` and a .noise bench int1_noise held at 40 µV at the slow corner (not in yet, listed in signoff/pending)
+     - Sinks of 240 µm² as ten stacks of two bias units, boost devices without current at rest (the boost node is held at vdd), σ ≤ 1.5 mV over 100 seeds as the design target. The common-mode-controlled loads stay at 2 µm, because 4 µm cut the common-mode phase margin of stage 2 to 52 degrees. On the schematic at tt the ten fixed seeds read -0.75 to +4.43 mV (mean 1.00 mV, σ 1.43 mV) and the mismatch-free offset -0.03 mV
+     - offset_untrimmed on 10 seeds and the project row offset_nomismatch (at most 0.3 mV, tt). The 100-seed `make mismatch` and the .noise bench int1_noise are not run or built yet (listed in signoff/pending)
    * - R21
      - The common-mode sense pairs have a linear range near ±35 mV, while int1's outputs swing ±136 mV a side at the -6 dBFS peak, so the output common mode can move by about 57 mV
      - moderate
@@ -119,8 +119,8 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R22
      - The replica sink takes 0.48 ib against the detector's 0.40 ib, a 20 % margin, while 1 µm² detector devices and unequal mirrors give the ratio a σ near 7 %
      - moderate
-     - Detector and replica of identical units with ratios set by count, detector devices of at least 4 µm², about 30 % margin
-     - tail_rest_ratio over 10 seeds at tt and at the fast corner (not in yet, listed in signoff/pending)
+     - Detector and replica of identical 4 µm² PMOS units, four against one in each pair, tails of one and of two series bias units, and a replica mirror of eight 4.2 µm² units against three, a 33 % margin
+     - The project row tail_rest_ratio_mismatch, 10 seeds at tt and at the fast corner (at most 1.1)
    * - R23
      - The 0.3 V brown-out never stopped the core, so bias_restart read a core that had never died
      - moderate
