@@ -33,13 +33,13 @@ OTA
 
 **Input drift in the AC bench.** With 1e12 Ω common-mode resistors the inputs drifted to 0.76 V, because gate leakage at the picoampere level dominates. 1e10 Ω holds them within a few millivolts.
 
-**Boost late without a standing current.** With the standing current taken out of the boost mirror, the excess node charged from near 0 V through a 0.3 µm by 2 µm rectifier, and the tail reached half its boost 1.2 µs after the kick at tt. The rectifier is now 1 µm by 0.5 µm, the excess mirror units are 1.5 µm long, the boost units are 0.3 µm long, and a trickle keeps the excess node awake while a pull-up on the boost node absorbs it. The delay is now 0.29 µs at tt and 0.65 µs at the slow corner.
+**Boost late without a standing current.** With the standing current taken out of the boost mirror, the excess node charged from near 0 V through a 0.3 µm by 2 µm rectifier, and the tail reached half its boost 1.2 µs after the kick at tt. The rectifier is now 1 µm by 0.5 µm, the excess mirror units are 1.5 µm long, the boost units are 0.3 µm long, and a trickle keeps the excess node awake while a pull-up on the boost node absorbs it. The delay is now 0.29 µs at tt and 0.64 µs at the slow corner (int1_step, schematic).
 
 **Replica mirror in triode at the fast corner.** With 1 µm by 8 µm units the replica diode carried its 0.2 ib at a Vgs of 25 mV at ff and 70 °C, under the 4 UT that saturation needs, so the mirror passed 4.3 times the replica in place of 2.67. It ate most of the detector's excess, and tail_boost read 1.12 at the fast corner. Units of 0.3 µm by 14 µm run at a sixth of that current density and hold the ratio.
 
 **Replica mirror too slow to start.** Stacks of four 0.5 µm by 8 µm units (176 µm² of gate on the replica node) took longer than the 120 µs hold to charge at the slow corner, so the replica subtracted nothing and the resting tail read 2.6 times 6 ib1. The 0.3 µm by 14 µm units put 46 µm² on that node.
 
-**Operating point lost with a pulled-down boostn.** A 0.15 µm by 10 µm pull-down on boostn stopped the operating point of ota_ac from converging at tt, and the transient that ngspice falls back to reported 215 nA for OTA1 against 166 nA from a 300 µs transient. The pull-down is removed. Note that stage 2 still falls back to a transient operating point at tt and the slow corner, as it did before these changes.
+**Operating point lost with a pulled-down boostn.** A 0.15 µm by 10 µm pull-down on boostn stopped the operating point of ota_ac from converging at tt, and the transient that ngspice falls back to reported 215 nA for OTA1 against 166 nA from a 300 µs transient. The pull-down is removed. Note that ota_ac still falls back to a transient operating point for stage 2 at tt, as it did before these changes, and for both stages at the slow corner.
 
 **Longer common-mode loads.** Loads of 3 µm by 4 µm with a 1 µm by 4 µm sense diode doubled the gate area on cmref, and the common-mode phase margin of stage 2 in phase 1 fell from 64 to 52 degrees at tt (57.5 degrees at 3 µm). The loads stay at 2 µm.
 
