@@ -85,11 +85,12 @@ let tail = abs(@n.xdut.xota.xmpt.nsg13_lv_pmos[ids] + @n.xdut.xota.xmptb.nsg13_l
 let ib = i(vib)
 
 * resting tail, clock held in phase 1
+* The tail mirror is five units of the PMOS bias unit, and no boost flows at rest.
 let r0 = thold - 20u
 let r1 = thold - 1u
 meas tran irest avg tail from=$&r0 to=$&r1
 meas tran ibrest avg ib from=$&r0 to=$&r1
-let tail_rest_ratio = irest/(6*ibrest)
+let tail_rest_ratio = irest/(5*ibrest)
 
 * rising step in the phase 2 of cycle 4, falling step in cycle 5
 let kr = thold + 4*tclk

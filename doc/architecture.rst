@@ -27,6 +27,15 @@ The sense alone leaves an output error of the load imbalance over its gain, and 
 
 Note that the sense tails sit at 0.13 V at the slow corner, under the 0.15 V that the plan gives the long current sources, and the tail of the pairs on the low output falls to 0.08 V at the signal peak. Wider sense devices would lift them, but twice the width took the common-mode phase margin of OTA2 in phase 1 from 70° to 44° (ota_ac, tt and slow, schematic, with the earlier 30 fF load on the OTA2 output).
 
+OTA offset and boost
+--------------------
+
+Each folding sink is ten stacks of two bias units (1.2 µm by 10 µm) in parallel, 5 ib on 240 µm², so the ratio is still set by count and the sinks no longer dominate the offset. The common-mode-controlled loads stay at 2 µm, each four times the width of the 0.75 µm by 2 µm sense diode (XMPCM), and carry about 3.4 times its current at tt. At 4 µm the extra gate area on cmref cut the common-mode phase margin of stage 2 in phase 1 to 52 degrees.
+
+The boost devices carry no current at rest, so the resting tail is the 5 ib of the tail mirror alone and no longer the 6 ib of the plan. int1_step therefore divides the resting tail by 5 times ib1 for tail_rest_ratio. The boost node is held at vdd by a pull-up of about 0.4 ib, and a kick must outrun it before the boost diode conducts. The boost mirror keeps a standing current only in the excess node, where a stack of eight pull-up units gives a trickle of a sixteenth of that pull-up, and the excess mirror (gain 8) turns it into half of it. The rectifier between the detector and the excess node is 1 µm by 0.5 µm, so the detector node need not climb far before the excess flows.
+
+The detector and its replica are built from the same 2 µm by 2 µm PMOS units, four against one in each pair. The detector tails are one bias unit (1 ib) and the replica tails are two in series (0.5 ib), and the replica mirror takes eight units against three in its diode, which sinks a third more than the resting detector current. The mirror units are 0.3 µm by 14 µm. At 1 µm by 8 µm the diode carried 0.4 ib at a Vgs of 25 mV at ff and 70 °C, sat in triode, and the mirror passed 4.3 times the replica in place of 2.67.
+
 Budgets
 -------
 
