@@ -82,86 +82,19 @@ XMPKN outn cascp loadn vdd sg13_lv_pmos w=2u l=2u ng=1
 * PMOS loads
 XMPLP loadp pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib fixed share
 XMPLN loadn pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-XMPMP loadp cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=3  ; 1.5 ib under common-mode control, four times the sense diode's width, longer costs common-mode phase margin
+XMPMP loadp cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=3  ; 1.5 ib under common-mode control, three units of the sense diode, longer costs common-mode phase margin
 XMPMN loadn cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=3
 XMPBP loadp boost vdd vdd sg13_lv_pmos w=0.9u l=0.3u ng=3  ; three boost units
 XMPBN loadn boost vdd vdd sg13_lv_pmos w=0.9u l=0.3u ng=3
 
 * Common-mode sense
-* Each output is compared with vocm by two pairs, each with two diodes in its
-* sources. The pairs are offset by about +-0.14 V through a 4:1 width ratio, so
-* the common-mode gain holds within 3 % over +-0.135 V of output swing and
-* falls by a sixth at +-0.2 V.
-XMNTPA4 cmtpa ib cmtpa3 vss sg13_lv_nmos w=1.2u l=10u ng=1  ; four reference units in series, 0.25 ib
-XMNTPA3 cmtpa3 ib cmtpa2 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTPA2 cmtpa2 ib cmtpa1 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTPA1 cmtpa1 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNSOPA cmout outp csopa vss sg13_lv_nmos w=4u l=1u ng=4  ; four units against one, wider units slow the diode nodes
-XMNDOPAA csopa csopa cdopa vss sg13_lv_nmos w=4u l=1u ng=4
-XMNDOPAB cdopa cdopa cmtpa vss sg13_lv_nmos w=4u l=1u ng=4
-XMNSRPA cmref vocm csrpa vss sg13_lv_nmos w=1u l=1u ng=1
-XMNDRPAA csrpa csrpa cdrpa vss sg13_lv_nmos w=1u l=1u ng=1
-XMNDRPAB cdrpa cdrpa cmtpa vss sg13_lv_nmos w=1u l=1u ng=1
-
-XMNTPB4 cmtpb ib cmtpb3 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTPB3 cmtpb3 ib cmtpb2 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTPB2 cmtpb2 ib cmtpb1 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTPB1 cmtpb1 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNSOPB cmout outp csopb vss sg13_lv_nmos w=1u l=1u ng=1
-XMNDOPBA csopb csopb cdopb vss sg13_lv_nmos w=1u l=1u ng=1
-XMNDOPBB cdopb cdopb cmtpb vss sg13_lv_nmos w=1u l=1u ng=1
-XMNSRPB cmref vocm csrpb vss sg13_lv_nmos w=4u l=1u ng=4
-XMNDRPBA csrpb csrpb cdrpb vss sg13_lv_nmos w=4u l=1u ng=4
-XMNDRPBB cdrpb cdrpb cmtpb vss sg13_lv_nmos w=4u l=1u ng=4
-
-XMNTNA4 cmtna ib cmtna3 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTNA3 cmtna3 ib cmtna2 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTNA2 cmtna2 ib cmtna1 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTNA1 cmtna1 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNSONA cmout outn csona vss sg13_lv_nmos w=4u l=1u ng=4
-XMNDONAA csona csona cdona vss sg13_lv_nmos w=4u l=1u ng=4
-XMNDONAB cdona cdona cmtna vss sg13_lv_nmos w=4u l=1u ng=4
-XMNSRNA cmref vocm csrna vss sg13_lv_nmos w=1u l=1u ng=1
-XMNDRNAA csrna csrna cdrna vss sg13_lv_nmos w=1u l=1u ng=1
-XMNDRNAB cdrna cdrna cmtna vss sg13_lv_nmos w=1u l=1u ng=1
-
-XMNTNB4 cmtnb ib cmtnb3 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTNB3 cmtnb3 ib cmtnb2 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTNB2 cmtnb2 ib cmtnb1 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNTNB1 cmtnb1 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNSONB cmout outn csonb vss sg13_lv_nmos w=1u l=1u ng=1
-XMNDONBA csonb csonb cdonb vss sg13_lv_nmos w=1u l=1u ng=1
-XMNDONBB cdonb cdonb cmtnb vss sg13_lv_nmos w=1u l=1u ng=1
-XMNSRNB cmref vocm csrnb vss sg13_lv_nmos w=4u l=1u ng=4
-XMNDRNBA csrnb csrnb cdrnb vss sg13_lv_nmos w=4u l=1u ng=4
-XMNDRNBB cdrnb cdrnb cmtnb vss sg13_lv_nmos w=4u l=1u ng=4
-
-* Sense diodes
-XMPCO cmout cmout vdd vdd sg13_lv_pmos w=0.75u l=2u ng=1  ; copy of XMPCM, compared with it by the integrator
-XMPCM cmref cmref vdd vdd sg13_lv_pmos w=0.75u l=2u ng=1  ; the common-mode-controlled loads take about 3.4 times its current
-
-* Common-mode integrator
-* The sense alone leaves an output error of the load imbalance over its gain,
-* 30 to 60 mV at the fast corner. This slow loop compares the two sense diodes
-* and trims a small share of the load current until they carry equal currents,
-* which holds the output common mode at vocm at any swing.
-XMNIT8 citail ib cit7 vss sg13_lv_nmos w=1.2u l=10u ng=1  ; eight reference units in series, 0.125 ib
-XMNIT7 cit7 ib cit6 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNIT6 cit6 ib cit5 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNIT5 cit5 ib cit4 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNIT4 cit4 ib cit3 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNIT3 cit3 ib cit2 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNIT2 cit2 ib cit1 vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNIT1 cit1 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNIA cimir cmref citail vss sg13_lv_nmos w=0.5u l=8u ng=1  ; narrow and long, so the pair keeps its drains saturated at the fast corner
-XMNIB cmint cmout citail vss sg13_lv_nmos w=0.5u l=8u ng=1
-XMPIA cimir cimir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-XMPIB cmint cimir vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-XCint vdd cmint cap_cmim w=12.7u l=12.7u  ; 245 fF, 120 fF takes the fast-corner common-mode margin to 60 degrees
-* Use a MIM capacitor here, because a MOS gate of this size leaks nanoamperes
-* into the node and pinned the outputs at the rail.
-XMPFP loadp cmint vdd vdd sg13_lv_pmos w=2u l=2u ng=1  ; trimmed share, 0.1 ib at tt and about 1 ib at the fast corner
-XMPFN loadn cmint vdd vdd sg13_lv_pmos w=2u l=2u ng=1
+XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1  ; 0.5 ib
+XMNS1 vdd outp cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
+XMNS2 cmref vocm cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
+XMNT2 cmtail2 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1
+XMNS3 vdd outn cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
+XMNS4 cmref vocm cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
+XMPCM cmref cmref vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 
 * Detector pairs
 XMPDT1 dtail1 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib
@@ -239,6 +172,4 @@ Xw12 boostn vss cparasitic c=2f
 Xw13 detect vss cparasitic c=1f
 Xw14 excess vss cparasitic c=1f
 Xw15 leak vss cparasitic c=1f
-Xw16 cmout vss cparasitic c=2f
-Xw17 cmint vss cparasitic c=2f
 .ends ota

@@ -21,11 +21,7 @@ The OTA makes its NMOS cascode gate (cascn) from a copy of the PMOS cascode refe
 OTA common-mode loop
 --------------------
 
-Each OTA output is compared with vocm by two NMOS pairs with two diodes in each source, which spreads a pair over about 0.2 V instead of two thermal voltages. The two pairs of an output are offset by about ±0.14 V through a 4:1 width ratio. The common-mode gain of the sense then stays within 3 % of its rest value out to ±0.135 V a side, the -6 dBFS peak of v1, and is 84 % of it at ±0.2 V. The vocm-side currents still sum in the diode that sets the common-mode-controlled loads, at a ratio of about 3.4 (4.9 nA into the diode and 16.5 nA in each load at tt).
-
-The sense alone leaves an output error of the load imbalance over its gain, and at the fast corner the standing boost current in the folding sinks asks the loads for about 30 % more than the sense supplies. A slow integrator therefore compares the output-side and vocm-side sense diodes, which are equal, and drives a small PMOS share of each load until both diodes carry the same current. That share is 1 nA at tt and 12 nA at the fast corner. ota_cm holds the differential output at 0.27 V and reads the common-mode error, and ota_ac reads the margins with the integrator in the loop. After power-up the output common mode of OTA1 is within 9.3 mV of vocm at 100 µs and 8.3 mV at the end of the 120 µs hold of the clocked benches, and 16.6 mV below vocm at 200 µs, among the kicked phases of int1_step, where the original sense read 13.1 mV and 33.8 mV below (int1_step at tt, schematic, seed 1, with a probe of the output common mode added to the deck). The integrator capacitor is 245 fF, and half of it takes the common-mode margin of OTA2 in phase 1 at the fast corner to 60.1°.
-
-Note that the sense tails sit at 0.13 V at the slow corner, under the 0.15 V that the plan gives the long current sources, and the tail of the pairs on the low output falls to 0.08 V at the signal peak. Wider sense devices would lift them, but twice the width took the common-mode phase margin of OTA2 in phase 1 from 70° to 44° (ota_ac, tt and slow, schematic, with the earlier 30 fF load on the OTA2 output).
+Each output is still compared with vocm by one NMOS pair in deep weak inversion, whose linear range is about ±35 mV, so at the -6 dBFS peak the common-mode gain falls and ota_cm reads the output common mode 85.6 mV off for OTA1 at tt. A wider sense was designed: two pairs an output, offset by about ±0.14 V through a 4:1 width ratio, with two diodes in each source, which keeps the common-mode gain within 3 % of its rest value to ±0.135 V a side and at 84 % at ±0.2 V. Because a wide sense has little gain, a slow integrator compares the output-side and vocm-side sense diodes and drives a small PMOS share of each load. On the OTA with a standing boost current it read -4.5 to 3.3 mV at every corner. On the repaired OTA the loads need less current than the sense sets, the integrator's share can only add current, and the balance was lost (doc/failures.rst). It returns once the controlled loads are set to undersupply with margin at every corner.
 
 OTA offset and boost
 --------------------

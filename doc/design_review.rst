@@ -114,8 +114,8 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R21
      - The common-mode sense pairs have a linear range near ±35 mV, while int1's outputs swing ±136 mV a side at the -6 dBFS peak, so the output common mode can move by about 57 mV
      - moderate
-     - Each output is sensed by two offset pairs with two diodes in each source, whose common-mode gain stays within 3 % to ±0.135 V and at 84 % at ±0.2 V, and a slow integrator that compares the two sense diodes trims a share of the load current, so the sense currents still sum into the diode of the controlled loads
-     - ota_cm_error in ota_cm, differential output held at 0.27 V, at most 20 mV for both stages at every corner
+     - Not closed. A sense of two offset pairs a side with two diodes in each source (common-mode gain within 3 % to ±0.135 V) and a slow integrator that trims a share of the load current met the row on the earlier OTA, but lost its balance on the repaired one (doc/failures.rst), so the cells keep the earlier sense
+     - ota_cm_error in ota_cm, differential output held at 0.27 V, at most 20 mV for both stages at every corner (listed in signoff/pending)
    * - R22
      - The replica sink takes 0.48 ib against the detector's 0.40 ib, a 20 % margin, while 1 µm² detector devices and unequal mirrors give the ratio a σ near 7 %
      - moderate

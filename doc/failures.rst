@@ -41,6 +41,8 @@ OTA
 
 **Integrator offset at the fast corner.** With 2/2 µm input devices the integrator's pair sat with 59 mV across one drain at the fast corner, under the four thermal voltages that saturation needs, and the 3 to 6 mV of offset this made left the two sense currents 8 to 19 % apart. The pair is now 0.5/8 µm, whose higher gate voltage leaves its drains saturated. An earlier version compared copies of the two sense currents through an NMOS mirror and failed the same way, because its diode sat at 0.08 V against 0.94 V at the output, and the mirror gave 16 to 21 % more current than its diode.
 
+**Integrating common-mode loop lost with the boost change.** The widened sense and its integrator were designed on the OTA whose boost carried a standing current into the folding sinks, and met ota_cm_error at every corner there. Merged with the sinks of stacked bias units and a boost without standing current, the loads need about a tenth of ib less than the sense sets at tt, the integrator's share, which can only add current, went to zero, and ota_cm read 77.6 mV at rest and 82.4 mV at the 0.27 V swing at tt, 89 mV at the slow corner, and -375 mV for OTA2 at the slow corner where the operating point was lost. A narrower controlled load (three 0.75 µm units) left ota_cm at tt without an operating point. The cells therefore keep the earlier sense, and ota_cm_error stays open until the sense's balance is set with margin for the integrator at every corner.
+
 **Margins read a turn high.** With a 490 fF integrator capacitor, ota_ac printed cm_pm_deg of 422.6° to 457.7° at the slow corner and 423.9° and 456.8° for OTA2 at tt (schematic). cph unwraps the phase from its value at 1 Hz, which the integrator puts near -180°, and there it started one turn high. The bench now wraps both margins into -180° to 180°, which gives 62.6° to 97.7° for the same runs, so a loop that is truly unstable can no longer read as a large margin.
 
 **Input drift in the AC bench at the slow corner.** ota_ac held OTA2's inputs to vcmi through 1e10 Ω, and at the slow corner the operating point stopped with the inputs at 0.51 V on the original OTA and 0.56 V on the new one, and OTA2 read 67 to 73 nA instead of 55 nA. The op converged on node voltages while the current through the resistors was not checked, and inserting 0 V sources in the same netlist moved the solution back to 0.453 V. The bench now holds the inputs through 1e9 H inductors, which fix them at vcmi at DC and present over 6 GΩ from 1 Hz up.
