@@ -7,12 +7,12 @@ set out [file normalize $here/../build/layout]
 
 load int1 -silent
 set devices 0
+set stubs {}
+unset port_order
 
 # Bus tracks, the capacitor plates lowest for short stubs
-# Node T (tp, tn) runs unshielded, because every femtofarad on it lowers the
-# trim coupling. Its neighbours lp and ln end at the Cs1 switches, before Ca.
-# The trim bottom plates run only over the trim switches and arrays, clear of
-# rp and rn, which end at Ca.
+# No track is shielded. The trim bottom plates run only over the trim
+# switches and arrays, clear of rp and rn, which end at Ca.
 set tracks {
     sump sumn outp outn rp rn lp tp - - tn ln
     bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 tbp tap tan tbn
@@ -21,7 +21,7 @@ set tracks {
     inp inn vrefp vrefn vcmi vss vdd ib vcm
 }
 set bus 6.0
-set bustop [bus_start $bus $tracks {tp tn}]
+set bustop [bus_start $bus $tracks]
 
 # Place the OTA below the bus
 load ota
@@ -40,23 +40,13 @@ foreach {port net} $otanets {
     lassign [dict get $ota_pins $port] px py
     stub [expr {$px + $ota_dx}] [expr {$py + $ota_dy}] $net metal4
 }
-set x [expr {[lindex $bb 2] - [lindex $bb 0] + 10.0}]
+set x [expr {[lindex $bb 2] - [lindex $bb 0] + 3.0}]
 
-# Cs1 and Cf1, 10 um pitch in four rows, every column of one net
-# Cs1 columns are D P N N P D inside dummy rows, and Cf1 columns P N N P P N N P.
+# Cf1 next to the OTA inputs, columns P N N P P N N P of four units
+# between dummy columns
 set y1 -10.0
-set cx $x
-foreach kind {D P N N P D} {
-    mim int1 $cx 0.0 1 5.72 0 vss vss
-    switch $kind {
-        D { mim int1 $cx $y1 2 5.72 1 vss vss }
-        P { mim int1 $cx $y1 2 5.72 1 lp rp }
-        N { mim int1 $cx $y1 2 5.72 1 ln rn }
-    }
-    mim int1 $cx -30.0 1 5.72 2 vss vss
-    set cx [expr {$cx + 10.0}]
-}
-foreach kind {P N N P P N N P D} {
+set cx [expr {$x + 5.0}]
+foreach kind {D P N N P P N N P D} {
     switch $kind {
         P { mim int1 $cx 0.0 4 5.72 0 outp sump }
         N { mim int1 $cx 0.0 4 5.72 0 outn sumn }
@@ -108,8 +98,22 @@ foreach group {ring trim} {
         section int1 $kind $items
     }
 
-    # Ca between the Cs1 switches and the trim, which keeps node T short
     if {$group eq "ring"} {
+        # Cs1 after the switches, columns D P N N P D inside dummy rows
+        set cx [expr {$x + 5.0}]
+        foreach kind {D P N N P D} {
+            mim int1 $cx 0.0 1 5.72 0 vss vss
+            switch $kind {
+                D { mim int1 $cx $y1 2 5.72 1 vss vss }
+                P { mim int1 $cx $y1 2 5.72 1 lp rp }
+                N { mim int1 $cx $y1 2 5.72 1 ln rn }
+            }
+            mim int1 $cx -30.0 1 5.72 2 vss vss
+            set cx [expr {$cx + 10.0}]
+        }
+        set x $cx
+
+        # Ca between Cs1 and the trim, which keeps node T short
         set x [expr {$x + 4.0}]
         mim int1 $x $y1 1 3.6 0 tp rp
         mim int1 $x -20.0 1 3.6 1 tn rn

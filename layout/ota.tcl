@@ -75,21 +75,24 @@ set ota_devices {
     MNBD   n boostn  boostn  vss     1    2   2
 }
 
-# Row order; a group names its devices, its units each and its pattern
-# X is a dummy unit with every terminal on the rail.
-set ota_nrow {
-    MNREF MNPB MNPK MNCA MNCB MNCP
-    {MNSP MNSN 5 {X A B B A B A A B B A X}}
-    MNBP MNBN MNKP MNKN MNT1 MNS1 MNS2 MNT2 MNS3 MNS4 MNRD MNRM1 MNRM2
-    MNDD4 MNDD3 MNDD2 MNDD1 MNDM MNDK MNLK MNLKK
-    MNST6 MNST5 MNST4 MNST3 MNST2 MNST1 MNSK MNBD
-}
-set ota_prow {
-    MPPB MPCN MPCB MPCA MPT MPTB
-    {MP1 MP2 2 {X A B B A X}}
-    MPKP MPKN MPLP MPLN MPMP MPMN MPBP MPBN MPCM
-    MPDT1 MPDA1 MPDA2 MPDT2 MPDB1 MPDB2 MPRT1 MPRA1 MPRA2 MPRT2 MPRB1 MPRB2
-    MPLD MPLM MPBD MPBX
+# Bands from the bottom up, each a row below its bus and a row above it
+# A row names its devices, or a matched group as its devices, units each and
+# pattern, where X is a dummy unit with every terminal on the rail. The top
+# band holds the inputs and outputs, next to int1's Cf1 array.
+set ota_bands {
+    {
+        {MNREF MNPB MNPK MNCA MNCB MNCP MNST6 MNST5 MNST4 MNST3 MNST2 MNST1}
+        {MPPB MPCN MPCB MPCA MPRT1 MPRT2}
+    }
+    {
+        {MPT MPTB MPBP MPBN MPBD MPBX MPLM MPLD MPLP MPLN MPMP MPMN MPDC}
+        {MNRD MNRM1 MNRM2 MNLK MNDD4 MNDD3 MNDD2 MNDD1 MNDM MNLKK MNDK MNSK MNBD MNBP MNBN}
+    }
+    {
+        {{MNSP MNSN 5 {X A B B A B A A B B A X}} MNKP MNKN}
+        {MNT1 MNS1 MNS2 MNT2 MNS3 MNS4 MPCM MPDT1 MPDT2 MPRA1 MPRA2 MPRB1 MPRB2
+         MPDA1 MPDA2 MPDB1 MPDB2 {MP1 MP2 2 {X A B B A X}} MPKP MPKN}
+    }
 }
 set ota_ports {vdd vss inp inn outp outn vocm ib}
 
@@ -98,33 +101,33 @@ source $here/place.tcl
 
 load ota -silent
 set devices 0
+set stubs {}
+set port_order $ota_ports
 foreach {name kind d g s w l nf} $ota_devices {
     set device($name) [list $kind $d $g $s $w $l $nf]
 }
 
-# Bus between the rows, one track a net
-set nets {}
-foreach {name kind d g s w l nf} $ota_devices {
-    foreach net [list $d $g $s] {
-        if {[lsearch $nets $net] < 0} { lappend nets $net }
-    }
-}
-set tall 0.0
-foreach {name kind d g s w l nf} $ota_devices {
-    set tall [expr {max($tall, double($w) / $nf)}]
-}
-set bustop [bus_start [expr {$tall / 2.0 + 1.5}] $nets]
-
-# Expand a row into section items
+# Expand a row into sections, one a run of devices of one kind
 # Every finger is a unit of its own, which keeps each pad on the outside
-# where it can grow to its minimum area. A matched group is placed by its
-# pattern.
-proc ota_items {row kind} {
+# where it can grow to its minimum area. MPDC sits in a well of its own on
+# detect, so it starts a section.
+proc ota_sections {row} {
     global device
+    set sections {}
+    set kind ""
+    set body ""
     set items {}
     foreach item $row {
+        set name [lindex $item 0]
+        lassign $device($name) k d g s w l nf
+        set well [expr {$k eq "p" && $s eq "detect" ? "detect" : ""}]
+        if {$k ne $kind || $well ne $body || $body ne ""} {
+            if {[llength $items]} { lappend sections [list $kind $body $items] }
+            set kind $k
+            set body $well
+            set items {}
+        }
         if {[llength $item] == 1} {
-            lassign $device($item) k d g s w l nf
             for {set i 0} {$i < $nf} {incr i} {
                 lappend items [list $d $g $s [expr {double($w) / $nf}] $l 1]
             }
@@ -134,7 +137,7 @@ proc ota_items {row kind} {
         lassign $device($a) k da ga sa w l nf
         lassign $device($b) k db gb sb
         set unit [expr {double($w) / $units}]
-        set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
+        set rail [expr {$k eq "n" ? "vss" : "vdd"}]
         foreach slot $pattern {
             switch $slot {
                 A { lappend items [list $da $ga $sa $unit $l 1] }
@@ -143,31 +146,97 @@ proc ota_items {row kind} {
             }
         }
     }
-    return $items
+    lappend sections [list $kind $body $items]
+    return $sections
 }
 
-# NMOS below the bus and PMOS above it, MPDC in a well of its own on detect
-set x 2.0
-section ota n [ota_items $ota_nrow n]
-set nend $x
-set tallp 0.0
-foreach {name kind d g s w l nf} $ota_devices {
-    if {$kind eq "p"} { set tallp [expr {max($tallp, double($w) / $nf)}] }
+# Order a band's tracks, nets of the lower row lowest, for short stubs
+proc ota_tracks {sections_low sections_high} {
+    set score [dict create]
+    foreach sections [list $sections_low $sections_high] side {-1 1} {
+        foreach section $sections {
+            foreach item [lindex $section 2] {
+                lassign $item d g s
+                foreach net [list $d $g $s] {
+                    dict incr score $net $side
+                    dict lappend count $net 1
+                }
+            }
+        }
+    }
+    set nets {}
+    dict for {net value} $score {
+        lappend nets [list $net [expr {double($value) / [llength [dict get $count $net]]}]]
+    }
+    return [lmap entry [lsort -real -index 1 [lsort -index 0 $nets]] {lindex $entry 0}]
 }
-set yp [expr {$bustop + $tallp / 2.0 + 1.0}]
-set x 2.0
-section ota p [ota_items $ota_prow p] "" $yp 1
-section ota p [ota_items MPDC p] detect $yp 1
-set x [expr {max($x, $nend)}]
 
-# Run the ports out to columns at the right edge
+proc ota_height {sections} {
+    set tall 0.0
+    foreach section $sections {
+        foreach item [lindex $section 2] {
+            set tall [expr {max($tall, [lindex $item 3])}]
+        }
+    }
+    return $tall
+}
+
+# Draw the bands from the bottom up
+set base 0.0
+set right 0.0
+set band 0
+foreach rows $ota_bands {
+    lassign $rows low high
+    set low [ota_sections $low]
+    set high [ota_sections $high]
+    set tall_low [ota_height $low]
+    set tall_high [ota_height $high]
+    set ylow [expr {$base + $tall_low / 2.0 + 2.8}]
+    set bustop [bus_start [expr {$ylow + $tall_low / 2.0 + 1.5}] [ota_tracks $low $high]]
+    set yhigh [expr {$bustop + $tall_high / 2.0 + 1.0}]
+    set x 2.0
+    foreach section $low {
+        lassign $section kind body items
+        section ota $kind $items $body $ylow 0
+    }
+    set right [expr {max($right, $x)}]
+    set x 2.0
+    foreach section $high {
+        lassign $section kind body items
+        section ota $kind $items $body $yhigh 1
+    }
+    set right [expr {max($right, $x)}]
+    bus_save $band
+    set base [expr {$yhigh + $tall_high / 2.0 + 3.5}]
+    incr band
+}
+set top [expr {$band - 1}]
+
+# Join the bands' tracks of every net that more than one band uses
+set shared [dict create]
+for {set b 0} {$b < $band} {incr b} {
+    foreach net [dict keys [lindex $buses($b) 0]] {
+        dict lappend shared $net $b
+    }
+}
+dict for {net names} $shared {
+    if {[llength $names] > 1} { riser $net $names }
+}
+
+# Run the ports out to columns at the right edge of the top band
+bus_load $top
+set x $right
 set ota_pins {}
 foreach net $ota_ports {
     pin $x $net
     dict set ota_pins $net [list $x $track($net)]
     set x [expr {$x + 0.5}]
 }
-bus_finish $ota_ports
+bus_save $top
+for {set b 0} {$b < $band} {incr b} {
+    bus_load $b
+    bus_finish [expr {$b == $top ? $ota_ports : {}}]
+}
 
 puts "ota: $devices devices"
 set out [file normalize $here/../build/layout]

@@ -1,20 +1,19 @@
 # Placement and bus procs
 
 # Set the bus: one Metal4 track a net, upward from y0 at 1 um pitch
-# A vss shield runs between every two tracks, because unshielded neighbours
-# 0.3 um apart coupled by up to 94 fF (outp to outn). A "-" leaves a slot
-# empty, and a net in quiet gets no shield beside it, so that it carries
-# less capacitance to vss.
-proc bus_start {y0 nets {quiet {}}} {
+# A "-" leaves a slot empty. A net in shielded gets a vss shield on each side
+# that faces another net. Shields are kept for few nets, because on a long
+# bus they doubled every track's capacitance, while unshielded tracks 0.8 um
+# apart couple by only a few femtofarads over 100 um.
+proc bus_start {y0 nets {shielded {}}} {
     global track reach shields
     array unset track
     array unset reach
     set shields {}
-    set ::stubs {}
     set y $y0
     set last "-"
     foreach net $nets {
-        if {$net ne "-" && $last ne "-" && [lsearch $quiet $net] < 0 && [lsearch $quiet $last] < 0} {
+        if {$net ne "-" && $last ne "-" && ([lsearch $shielded $net] >= 0 || [lsearch $shielded $last] >= 0)} {
             lappend shields [expr {$y - 0.5}]
         }
         if {$net ne "-"} { set track($net) $y }
@@ -66,11 +65,13 @@ proc stub {x y net {from metal2}} {
 proc clear {x y net} {
     global track
     set t $track($net)
-    set lo [expr {min($y, $t) - 0.145}]
-    set hi [expr {max($y, $t) + 0.145}]
+    return [clear_span $x [expr {min($y, $t) - 0.145}] [expr {max($y, $t) + 0.145}] $net]
+}
+
+proc clear_span {x lo hi net {strict 0}} {
     foreach old $::stubs {
         lassign $old ox olo ohi onet
-        if {$onet eq $net} continue
+        if {$onet eq $net && (!$strict || abs($ox - $x) < 0.01)} continue
         if {abs($ox - $x) < 0.45 && $lo < $ohi + 0.25 && $olo < $hi + 0.25} { return 0 }
     }
     return 1
@@ -95,16 +96,18 @@ proc bus_finish {ports} {
     }
 
     # Tie the shields and the vss track together at the left end
-    set strap [expr {$left - 1.0}]
-    foreach y [concat $shields $track(vss)] {
-        cut via3 $strap $y
+    if {[llength $shields]} {
+        set strap [expr {$left - 1.0}]
+        foreach y [concat $shields $track(vss)] {
+            cut via3 $strap $y
+        }
+        set ys [lsort -real [concat $shields $track(vss)]]
+        rect metal3 [expr {$strap - 0.1}] [expr {[lindex $ys 0] - 0.145}] [expr {$strap + 0.1}] [expr {[lindex $ys end] + 0.145}]
+        foreach y $shields {
+            rect metal4 [expr {$strap - 0.15}] [expr {$y - 0.1}] [expr {$right + 0.15}] [expr {$y + 0.1}]
+        }
+        lappend reach(vss) $strap
     }
-    rect metal3 [expr {$strap - 0.1}] [expr {$track(vss) - 0.145}] [expr {$strap + 0.1}] [expr {[lindex $shields end] + 0.145}]
-    rect metal3 [expr {$strap - 0.1}] [expr {[lindex $shields 0] - 0.145}] [expr {$strap + 0.1}] [expr {$track(vss) + 0.145}]
-    foreach y $shields {
-        rect metal4 [expr {$strap - 0.15}] [expr {$y - 0.1}] [expr {$right + 0.15}] [expr {$y + 0.1}]
-    }
-    lappend reach(vss) $strap
 
     foreach net [array names reach] {
         set xs [lsort -real $reach($net)]
@@ -120,8 +123,65 @@ proc bus_finish {ports} {
         set y $track($net)
         box ${x}um ${y}um ${x}um ${y}um
         label $net c metal4
-        port make $index
+        port make [expr {[info exists ::port_order] ? [lsearch $::port_order $net] + 1 : $index}]
         incr index
+    }
+}
+
+# Keep the tracks of one bus while another is drawn
+proc bus_save {name} {
+    global track reach shields buses
+    set buses($name) [list [array get track] [array get reach] $shields]
+}
+
+proc bus_load {name} {
+    global track reach shields buses
+    array unset track
+    array unset reach
+    lassign $buses($name) tracks reaches shields
+    array set track $tracks
+    array set reach $reaches
+}
+
+# Join the tracks of net in the saved buses by one Metal3 riser
+# The riser is placed where it clears every stub, as near the middle of the
+# spans that the tracks already cover as it can be.
+proc riser {net names} {
+    global buses
+    set ys {}
+    set left -1e9
+    set right 1e9
+    set lows {}
+    set highs {}
+    foreach name $names {
+        array set t [lindex $buses($name) 0]
+        array set r [lindex $buses($name) 1]
+        lappend ys $t($net)
+        set xs [lsort -real $r($net)]
+        lappend lows [lindex $xs 0]
+        lappend highs [lindex $xs end]
+        array unset t
+        array unset r
+    }
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
+    set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+    set a [tcl::mathfunc::max {*}$lows]
+    set b [tcl::mathfunc::min {*}$highs]
+    set mid [expr {($a + $b) / 2.0}]
+    set mid [expr {round($mid * 20) / 20.0}]
+    for {set k 0} {$k < 2000} {incr k} {
+        set x [expr {$mid + ($k % 2 ? 1 : -1) * 0.25 * (($k + 1) / 2)}]
+        if {[clear_span $x $lo $hi $net 1]} break
+    }
+    rect metal3 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    lappend ::stubs [list $x $lo $hi $net]
+    foreach name $names y $ys {
+        cut via3 $x $y
+        lassign $buses($name) tracks reaches shields
+        array set r $reaches
+        lappend r($net) $x
+        set buses($name) [list $tracks [array get r] $shields]
+        array unset r
     }
 }
 
