@@ -14,7 +14,7 @@ unset port_order
 # No track is shielded. The trim bottom plates run only over the trim
 # switches and arrays, clear of rp and rn, which end at Ca.
 set tracks {
-    sump sumn outp outn rp rn lp tp - - tn ln
+    outp sump - sumn outn rp - rn lp - ln tp - - tn -
     bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 tbp tap tan tbn
     t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vtrp vtrn
     p1 p1b p2 p2b p1d p1db p2d p2db da dab db dbb
@@ -59,8 +59,8 @@ set x $cx
 # Switches
 # Name, d, gate, s for each transmission gate: NMOS gate, then PMOS gate.
 set gates {
-    cm_p vcmi p1 p1b rp      sm_p rp p2 p2b sump
-    cm_n vcmi p1 p1b rn      sm_n rn p2 p2b sumn
+    sm_p rp p2 p2b sump      sm_n rn p2 p2b sumn
+    cm_p vcmi p1 p1b rp      cm_n vcmi p1 p1b rn
     in_p inp p1d p1db lp     in_n inn p1d p1db ln
     ra_p vrefp da dab lp     ra_n vrefn da dab ln
     rb_p vrefn db dbb lp     rb_n vrefp db dbb ln
@@ -74,19 +74,26 @@ for {set i 0} {$i < 6} {incr i} {
     lappend gates sa${i}_p bp$i t$i tb$i tap  sb${i}_p bp$i tb$i t$i tbp
     lappend gates sa${i}_n bn$i t$i tb$i tbn  sb${i}_n bn$i tb$i t$i tan
 }
-set ring {}
+set right {}
+set left {}
 set trim {}
 foreach {name d gn gp s} $gates {
-    set list [expr {[string match {[cs]m_*} $name] || [string match {[ir][nab]_*} $name] ? "ring" : "trim"}]
+    switch -glob $name {
+        [cs]m_* { set list right }
+        [ir][nab]_* { set list left }
+        default { set list trim }
+    }
     lappend $list [list n $d $gn $s] [list p $d $gp $s]
 }
 for {set i 0} {$i < 6} {incr i} {
     lappend trim [list n tb$i t$i vss i] [list p tb$i t$i vdd i]
 }
-foreach group {ring trim} {
+
+# Draw one group of switches as an NMOS and a PMOS section
+proc switches {group} {
     foreach kind {n p} {
         set items {}
-        foreach entry [set $group] {
+        foreach entry $group {
             lassign $entry k d g s inverter
             if {$k ne $kind} continue
             if {$inverter eq "i"} {
@@ -97,29 +104,36 @@ foreach group {ring trim} {
         }
         section int1 $kind $items
     }
-
-    if {$group eq "ring"} {
-        # Cs1 after the switches, columns D P N N P D inside dummy rows
-        set cx [expr {$x + 5.0}]
-        foreach kind {D P N N P D} {
-            mim int1 $cx 0.0 1 5.72 0 vss vss
-            switch $kind {
-                D { mim int1 $cx $y1 2 5.72 1 vss vss }
-                P { mim int1 $cx $y1 2 5.72 1 lp rp }
-                N { mim int1 $cx $y1 2 5.72 1 ln rn }
-            }
-            mim int1 $cx -30.0 1 5.72 2 vss vss
-            set cx [expr {$cx + 10.0}]
-        }
-        set x $cx
-
-        # Ca between Cs1 and the trim, which keeps node T short
-        set x [expr {$x + 4.0}]
-        mim int1 $x $y1 1 3.6 0 tp rp
-        mim int1 $x -20.0 1 3.6 1 tn rn
-        set x [expr {$x + 8.0}]
-    }
 }
+
+# Right-plate switches next to Cf1, so that the summing nodes end there
+switches $right
+
+# Cs1, columns D P N N P D inside dummy rows
+set cx [expr {$x + 4.0}]
+foreach kind {D P N N P D} {
+    mim int1 $cx 0.0 1 5.72 0 vss vss
+    switch $kind {
+        D { mim int1 $cx $y1 2 5.72 1 vss vss }
+        P { mim int1 $cx $y1 2 5.72 1 lp rp }
+        N { mim int1 $cx $y1 2 5.72 1 ln rn }
+    }
+    mim int1 $cx -30.0 1 5.72 2 vss vss
+    set cx [expr {$cx + 10.0}]
+}
+set x [expr {$cx - 4.0}]
+
+# Input and reference switches on the left plates
+switches $left
+
+# Ca between the input switches and the trim, which keeps node T short
+set x [expr {$x + 4.0}]
+mim int1 $x $y1 1 3.6 0 tp rp
+mim int1 $x -20.0 1 3.6 1 tn rn
+set x [expr {$x + 8.0}]
+
+# Trim switches and bit inverters
+switches $trim
 set x [expr {$x + 5.0}]
 
 # Trim unit, hand-painted because the generator clamps cap_cmim to 2 um

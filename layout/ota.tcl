@@ -95,6 +95,7 @@ set ota_bands {
     }
 }
 set ota_ports {vdd vss inp inn outp outn vocm ib}
+set ota_quiet {vdd vss ib vocm pbias pbmid cascn cnmid cascp cpmid}
 
 set here [file dirname [file normalize [info script]]]
 source $here/place.tcl
@@ -151,6 +152,8 @@ proc ota_sections {row} {
 }
 
 # Order a band's tracks, nets of the lower row lowest, for short stubs
+# Bias nets and rails go mid-bus, which leaves the ends to the signal nets,
+# and the two halves of a differential pair are kept a slot apart.
 proc ota_tracks {sections_low sections_high} {
     set score [dict create]
     foreach sections [list $sections_low $sections_high] side {-1 1} {
@@ -166,9 +169,17 @@ proc ota_tracks {sections_low sections_high} {
     }
     set nets {}
     dict for {net value} $score {
-        lappend nets [list $net [expr {double($value) / [llength [dict get $count $net]]}]]
+        set side [expr {double($value) / [llength [dict get $count $net]]}]
+        if {[lsearch $::ota_quiet $net] >= 0} { set side [expr {$side / 10.0}] }
+        lappend nets [list $net $side]
     }
-    return [lmap entry [lsort -real -index 1 [lsort -index 0 $nets]] {lindex $entry 0}]
+    set order {}
+    foreach entry [lsort -real -index 1 [lsort -index 0 $nets]] {
+        set net [lindex $entry 0]
+        if {[regexp {^(.*)n$} $net -> stem] && [lindex $order end] eq "${stem}p"} { lappend order - }
+        lappend order $net
+    }
+    return $order
 }
 
 proc ota_height {sections} {
@@ -197,13 +208,13 @@ foreach rows $ota_bands {
     set x 2.0
     foreach section $low {
         lassign $section kind body items
-        section ota $kind $items $body $ylow 0
+        section ota $kind $items $body $ylow 0 1
     }
     set right [expr {max($right, $x)}]
     set x 2.0
     foreach section $high {
         lassign $section kind body items
-        section ota $kind $items $body $yhigh 1
+        section ota $kind $items $body $yhigh 1 1
     }
     set right [expr {max($right, $x)}]
     bus_save $band

@@ -191,13 +191,16 @@ proc riser {net names} {
 # gate finger is taken from its top contact.
 proc mos {top type x y w l nf d g s} {
     global devices kit
-    set key "$type $w $l $nf"
+    set one [expr {[llength $::rail] > 0}]
+    set key "$type $w $l $nf $one"
     if {![info exists kit($key)]} {
         # move the gate contacts of a narrow device out, because the kit's
         # spacing leaves their Metal1 too close to the drain and source (M1.b)
         set reach [expr {$w < 0.3 ? 0.27 : $w < 0.5 ? 0.24 : 0.22}]
         box 0 0 0 0
-        magic::gencell sg13g2::$type dev w $w l $l nf $nf gate_to_polycont $reach
+        # a unit tied to its tap strip is contacted at the top of its gate
+        # alone, which leaves the other end clear for the Metal1 tie
+        magic::gencell sg13g2::$type dev w $w l $l nf $nf gate_to_polycont $reach botc [expr {!$one}]
         set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
         delete
         load $cell
@@ -217,30 +220,45 @@ proc mos {top type x y w l nf d g s} {
     set oy [expr {$y - ($y1 + $y2) / 2.0}]
     set pitch [expr {[lindex $spos 0] - [lindex $dpos 0]}]
 
+    # a flipped unit has its gate contacts below, towards the bus
+    set flip [expr {[llength $::rail] && [lindex $::rail 1] > $y}]
+    set y0 [expr {$oy + [lindex $dpos 1]}]
+    set yg [expr {$oy + [lindex $gpos 1]}]
+    if {$flip} {
+        set y0 [expr {2 * $y - $y0}]
+        set yg [expr {2 * $y - $yg}]
+    }
+
     # move right until no stub meets one from the other row
     for {set try 0} {$try < 200} {incr try} {
         set ox [expr {$x - $x1}]
         set fits 1
         for {set k 0} {$k <= $nf && $fits} {incr k} {
             set net [expr {$k % 2 ? $s : $d}]
-            set fits [clear [expr {$ox + [lindex $dpos 0] + $k * $pitch}] [expr {$oy + [lindex $dpos 1]}] $net]
+            if {$net eq [lindex $::rail 0]} continue
+            set fits [clear [expr {$ox + [lindex $dpos 0] + $k * $pitch}] $y0 $net]
         }
         for {set k 0} {$k < $nf && $fits} {incr k} {
-            set fits [clear [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}] [expr {$oy + [lindex $gpos 1]}] $g]
+            set fits [clear [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}] $yg $g]
         }
         if {$fits} break
         set x [expr {$x + 0.5}]
     }
     box [expr {$ox + $x1}]um [expr {$oy + $y1}]um [expr {$ox + $x1}]um [expr {$oy + $y1}]um
     getcell $cell
+    if {$flip} { upsidedown }
     identify m[incr devices]
     select clear
 
-    set y0 [expr {$oy + [lindex $dpos 1]}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $s : $d}]
         set xs [expr {$ox + [lindex $dpos 0] + $k * $pitch}]
-        stub $xs $y0 $net
+        lassign $::rail rail ytap
+        if {$net eq $rail} {
+            rect metal1 [expr {$xs - 0.08}] [expr {min($y0, $ytap)}] [expr {$xs + 0.08}] [expr {max($y0, $ytap)}]
+        } else {
+            stub $xs $y0 $net
+        }
         # widen the outer pads outward to their minimum areas
         if {$k == 0 || $k == $nf} {
             set out [expr {$k == 0 ? -1 : 1}]
@@ -252,11 +270,13 @@ proc mos {top type x y w l nf d g s} {
     }
     for {set k 0} {$k < $nf} {incr k} {
         set xg [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}]
-        set yg [expr {$oy + [lindex $gpos 1]}]
         stub $xg $yg $g
-        rect metal2 [expr {$xg - 0.14}] [expr {$yg - 0.145}] [expr {$xg + 0.14}] [expr {$yg + 0.45}]
+        set out [expr {$flip ? -1 : 1}]
+        rect metal2 [expr {$xg - 0.14}] [expr {min($yg - $out * 0.145, $yg + $out * 0.45)}] \
+            [expr {$xg + 0.14}] [expr {max($yg - $out * 0.145, $yg + $out * 0.45)}]
         set yb [expr {2 * $y0 - $yg}]
-        rect metal2 [expr {$xg - 0.14}] [expr {$yb - 0.45}] [expr {$xg + 0.14}] [expr {$yb + 0.145}]
+        rect metal2 [expr {$xg - 0.14}] [expr {min($yb + $out * 0.145, $yb - $out * 0.45)}] \
+            [expr {$xg + 0.14}] [expr {max($yb + $out * 0.145, $yb - $out * 0.45)}]
     }
     return [expr {$x + $x2 - $x1}]
 }
@@ -317,18 +337,26 @@ proc mim {top x y n side slot bottom topnet} {
 # Place one section of NMOS or PMOS from x, with its tap strip on the side
 # away from the bus (y above the bus puts the strip above the row)
 # Every item is drain, gate, source, w, l and fingers.
-proc section {top kind items {body ""} {y 0.0} {above 0}} {
+proc section {top kind items {body ""} {y 0.0} {above 0} {strap 0}} {
     global x
     if {$body eq ""} { set body [expr {$kind eq "n" ? "vss" : "vdd"}] }
     set first $x
     set type sg13_lv_${kind}mos
     set half 0.0
     foreach item $items {
-        lassign $item d g s w l nf
-        set x [expr {[mos $top $type $x $y $w $l $nf $d $g $s] + 1.2}]
-        set half [expr {max($half, $w / 2.0 + 0.5)}]
+        set half [expr {max($half, [lindex $item 3] / 2.0 + 0.5)}]
     }
     set ytap [expr {$above ? $y + $half + 1.1 : $y - $half - 1.1}]
+
+    # Tie rail drains and sources to the tap strip in Metal1
+    # A stub of their own would run beside the gate stub of the same unit
+    # up to the bus, which put up to 30 fF between boost and vdd.
+    set ::rail [expr {$strap ? [list $body $ytap] : {}}]
+    foreach item $items {
+        lassign $item d g s w l nf
+        set x [expr {[mos $top $type $x $y $w $l $nf $d $g $s] + 1.2}]
+    }
+    set ::rail {}
     set lo [expr {min($ytap - 0.6, $y - $half - 0.6)}]
     set hi [expr {max($ytap + 0.6, $y + $half + 0.6)}]
     if {$kind eq "n"} {
