@@ -151,7 +151,7 @@ proc ota_sections {row} {
     return $sections
 }
 
-# Order a band's tracks, nets of the lower row lowest, for short stubs
+# Order a band's tracks, nets with most terminals in the lower row lowest
 # Bias nets and rails go mid-bus, which leaves the ends to the signal nets,
 # and the two halves of a differential pair are kept a slot apart.
 proc ota_tracks {sections_low sections_high} {
@@ -169,8 +169,8 @@ proc ota_tracks {sections_low sections_high} {
     }
     set nets {}
     dict for {net value} $score {
-        set side [expr {double($value) / [llength [dict get $count $net]]}]
-        if {[lsearch $::ota_quiet $net] >= 0} { set side [expr {$side / 10.0}] }
+        set side [expr {$value + 0.1 * $value / [llength [dict get $count $net]]}]
+        if {[lsearch $::ota_quiet $net] >= 0} { set side [expr {$side / 100.0}] }
         lappend nets [list $net $side]
     }
     set order {}
@@ -202,9 +202,9 @@ foreach rows $ota_bands {
     set high [ota_sections $high]
     set tall_low [ota_height $low]
     set tall_high [ota_height $high]
-    set ylow [expr {$base + $tall_low / 2.0 + 2.8}]
-    set bustop [bus_start [expr {$ylow + $tall_low / 2.0 + 1.5}] [ota_tracks $low $high]]
-    set yhigh [expr {$bustop + $tall_high / 2.0 + 1.0}]
+    set ylow [expr {$base + $tall_low + 2.5}]
+    set bustop [bus_start [expr {$ylow + 1.2}] [ota_tracks $low $high]]
+    set yhigh [expr {$bustop + 0.2}]
     set x 2.0
     foreach section $low {
         lassign $section kind body items
@@ -218,7 +218,7 @@ foreach rows $ota_bands {
     }
     set right [expr {max($right, $x)}]
     bus_save $band
-    set base [expr {$yhigh + $tall_high / 2.0 + 3.5}]
+    set base [expr {$yhigh + $tall_high + 3.0}]
     incr band
 }
 set top [expr {$band - 1}]

@@ -335,18 +335,20 @@ proc mim {top x y n side slot bottom topnet} {
 }
 
 # Place one section of NMOS or PMOS from x, with its tap strip on the side
-# away from the bus (y above the bus puts the strip above the row)
+# away from the bus (above puts the strip above the row)
+# Every unit has its bus-side diffusion edge on y, so that narrow units beside
+# a wide one keep short stubs.
 # Every item is drain, gate, source, w, l and fingers.
 proc section {top kind items {body ""} {y 0.0} {above 0} {strap 0}} {
     global x
     if {$body eq ""} { set body [expr {$kind eq "n" ? "vss" : "vdd"}] }
     set first $x
     set type sg13_lv_${kind}mos
-    set half 0.0
+    set tall 0.0
     foreach item $items {
-        set half [expr {max($half, [lindex $item 3] / 2.0 + 0.5)}]
+        set tall [expr {max($tall, [lindex $item 3])}]
     }
-    set ytap [expr {$above ? $y + $half + 1.1 : $y - $half - 1.1}]
+    set ytap [expr {$above ? $y + $tall + 1.6 : $y - $tall - 1.6}]
 
     # Tie rail drains and sources to the tap strip in Metal1
     # A stub of their own would run beside the gate stub of the same unit
@@ -354,11 +356,12 @@ proc section {top kind items {body ""} {y 0.0} {above 0} {strap 0}} {
     set ::rail [expr {$strap ? [list $body $ytap] : {}}]
     foreach item $items {
         lassign $item d g s w l nf
-        set x [expr {[mos $top $type $x $y $w $l $nf $d $g $s] + 1.2}]
+        set yc [expr {$above ? $y + $w / 2.0 : $y - $w / 2.0}]
+        set x [expr {[mos $top $type $x $yc $w $l $nf $d $g $s] + 1.2}]
     }
     set ::rail {}
-    set lo [expr {min($ytap - 0.6, $y - $half - 0.6)}]
-    set hi [expr {max($ytap + 0.6, $y + $half + 0.6)}]
+    set lo [expr {min($ytap - 0.6, $y - 1.1)}]
+    set hi [expr {max($ytap + 0.6, $y + 1.1)}]
     if {$kind eq "n"} {
         tap p [expr {$first - 1.5}] $x $ytap $body
     } else {
