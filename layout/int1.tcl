@@ -42,15 +42,15 @@ foreach {port net} $otanets {
 }
 set x [expr {[lindex $bb 2] - [lindex $bb 0] + 3.0}]
 
-# Cf1 next to the OTA inputs, columns P N N P P N N P of four units
-# between dummy columns
+# Cf1 next to the OTA inputs, columns P N N P of eight units between dummy
+# columns
 set y1 -10.0
 set cx [expr {$x + 5.0}]
-foreach kind {D P N N P P N N P D} {
+foreach kind {D P N N P D} {
     switch $kind {
-        P { mim int1 $cx 0.0 4 5.72 0 outp sump }
-        N { mim int1 $cx 0.0 4 5.72 0 outn sumn }
-        D { mim int1 $cx 0.0 4 5.72 0 vss vss }
+        P { mim int1 $cx 0.0 8 5.72 0 outp sump }
+        N { mim int1 $cx 0.0 8 5.72 0 outn sumn }
+        D { mim int1 $cx 0.0 8 5.72 0 vss vss }
     }
     set cx [expr {$cx + 10.0}]
 }

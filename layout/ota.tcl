@@ -176,7 +176,10 @@ proc ota_tracks {sections_low sections_high} {
     set order {}
     foreach entry [lsort -real -index 1 [lsort -index 0 $nets]] {
         set net [lindex $entry 0]
-        if {[regexp {^(.*)n$} $net -> stem] && [lindex $order end] eq "${stem}p"} { lappend order - }
+        if {[regexp {^(.*)[np]$} $net -> stem] && [lsearch {p n} [string index [lindex $order end] end]] >= 0 &&
+            [string range [lindex $order end] 0 end-1] eq $stem} {
+            lappend order -
+        }
         lappend order $net
     }
     return $order
@@ -235,13 +238,16 @@ dict for {net names} $shared {
 }
 
 # Run the ports out to columns at the right edge of the top band
+# Each input column stands beside the output that it feeds back from, and
+# quiet columns stand between the two halves, because these columns run
+# side by side up to int1's bus.
 bus_load $top
 set x $right
 set ota_pins {}
-foreach net $ota_ports {
+foreach net {vss inn outp vdd ib vocm inp outn} {
     pin $x $net
     dict set ota_pins $net [list $x $track($net)]
-    set x [expr {$x + 0.5}]
+    set x [expr {$x + 1.0}]
 }
 bus_save $top
 for {set b 0} {$b < $band} {incr b} {
