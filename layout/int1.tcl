@@ -11,10 +11,11 @@ set stubs {}
 unset port_order
 
 # Bus tracks, the capacitor plates lowest for short stubs
-# No track is shielded. The trim bottom plates run only over the trim
-# switches and arrays, clear of rp and rn, which end at Ca.
+# No track is shielded. Node T shares the slots of the summing nodes, which
+# end at the Cs1 switches. The trim bottom plates run only over the trim arrays
+# and switches, clear of rp and rn, which end at Ca.
 set tracks {
-    outp sump - sumn outn rp - rn lp - ln tp - - tn -
+    outp sump/tp - sumn/tn outn rp - rn lp - ln - -
     bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 tbp tap tan tbn
     t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vtrp vtrn
     p1 p1b p2 p2b p1d p1db p2d p2db da dab db dbb
@@ -76,11 +77,13 @@ for {set i 0} {$i < 6} {incr i} {
 }
 set right {}
 set left {}
+set reset {}
 set trim {}
 foreach {name d gn gp s} $gates {
     switch -glob $name {
         [cs]m_* { set list right }
         [ir][nab]_* { set list left }
+        tr_* { set list reset }
         default { set list trim }
     }
     lappend $list [list n $d $gn $s] [list p $d $gp $s]
@@ -126,15 +129,13 @@ set x [expr {$cx - 4.0}]
 # Input and reference switches on the left plates
 switches $left
 
-# Ca between the input switches and the trim, which keeps node T short
+# Ca and node T's reset switches right at the trim arrays
 set x [expr {$x + 4.0}]
 mim int1 $x $y1 1 3.6 0 tp rp
 mim int1 $x -20.0 1 3.6 1 tn rn
 set x [expr {$x + 8.0}]
-
-# Trim switches and bit inverters
-switches $trim
-set x [expr {$x + 5.0}]
+switches $reset
+set x [expr {$x + 1.0}]
 
 # Trim unit, hand-painted because the generator clamps cap_cmim to 2 um
 proc trim_unit {x y} {
@@ -194,11 +195,11 @@ foreach {side top fixed} {p tp tbp n tn tan} {
     rect via5 [expr {$x0 + 2.0 - 0.31}] [expr {$y0 - 0.31}] [expr {$x0 + 2.0 + 0.31}] [expr {$y0 + 0.31}]
     stub [expr {$x0 + 18.0}] $y0 vss metal5
 
-    # Active rows, top plates joined along each row
+    # Active rows, top plates joined along each row and tapped near Ca
     for {set ar 0} {$ar < 4} {incr ar} {
         set y [expr {$y0 - 3.3 * ($ar + 1)}]
         rect metal6 [expr {$x0 + 4.0 - 0.82}] [expr {$y - 0.82}] [expr {$x0 + 64.82}] [expr {$y + 0.82}]
-        set gx [expr {$x0 + 4.0 * (2 + 4 * $ar) + 2.0}]
+        set gx [expr {$x0 + 4.0 * [lindex {1 2 3 5} $ar] + 2.0}]
         rect metal5 [expr {$gx - 0.31}] [expr {$y - 0.75}] [expr {$gx + 0.31}] [expr {$y + 0.31}]
         rect via5 [expr {$gx - 0.31}] [expr {$y - 0.31}] [expr {$gx + 0.31}] [expr {$y + 0.31}]
         stub $gx [expr {$y - 0.55}] $top metal5
@@ -211,6 +212,11 @@ foreach {side top fixed} {p tp tbp n tn tan} {
     }
     set x [expr {$x0 + 80.0}]
 }
+
+# Trim switches and bit inverters after the arrays, so that the bottom-plate
+# tracks run clear of node T's
+set x [expr {$x - 6.0}]
+switches $trim
 
 # Tracks and ports
 bus_finish {vdd vss inp inn vrefp vrefn vcmi vtrp vtrn vcm t0 t1 t2 t3 t4 t5

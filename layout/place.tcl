@@ -1,7 +1,7 @@
 # Placement and bus procs
 
 # Set the bus: one Metal4 track a net, upward from y0 at 1 um pitch
-# A "-" leaves a slot empty. A net in shielded gets a vss shield on each side
+# A "-" leaves a slot empty, and nets joined by "/" share a slot end to end. A net in shielded gets a vss shield on each side
 # that faces another net. Shields are kept for few nets, because on a long
 # bus they doubled every track's capacitance, while unshielded tracks 0.8 um
 # apart couple by only a few femtofarads over 100 um.
@@ -16,7 +16,9 @@ proc bus_start {y0 nets {shielded {}}} {
         if {$net ne "-" && $last ne "-" && ([lsearch $shielded $net] >= 0 || [lsearch $shielded $last] >= 0)} {
             lappend shields [expr {$y - 0.5}]
         }
-        if {$net ne "-"} { set track($net) $y }
+        foreach part [split $net /] {
+            if {$part ne "-"} { set track($part) $y }
+        }
         set last $net
         set y [expr {$y + 1.0}]
     }
@@ -109,11 +111,16 @@ proc bus_finish {ports} {
         lappend reach(vss) $strap
     }
 
+    set spans {}
     foreach net [array names reach] {
         set xs [lsort -real $reach($net)]
         set x1 [expr {[lindex $xs 0] - 0.15}]
         set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 1.0)}]
         set y $track($net)
+        foreach {other a b} [dict get [dict merge [dict create $y {}] $spans] $y] {
+            if {$x1 < $b + 1.0 && $a < $x2 + 1.0} { error "tracks of $net and $other overlap" }
+        }
+        dict lappend spans $y $net $x1 $x2
         rect metal4 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
     }
     set index 1
