@@ -152,8 +152,8 @@ proc ota_sections {row} {
 }
 
 # Order a band's tracks, nets with most terminals in the lower row lowest
-# Bias nets and rails go mid-bus, which leaves the ends to the signal nets,
-# and the two halves of a differential pair are kept a slot apart.
+# Bias nets and rails go mid-bus, a slot away from the signal nets, which
+# take the ends. The two halves of a differential pair are a slot apart.
 proc ota_tracks {sections_low sections_high} {
     set score [dict create]
     foreach sections [list $sections_low $sections_high] side {-1 1} {
@@ -176,7 +176,10 @@ proc ota_tracks {sections_low sections_high} {
     set order {}
     foreach entry [lsort -real -index 1 [lsort -index 0 $nets]] {
         set net [lindex $entry 0]
-        if {[regexp {^(.*)[np]$} $net -> stem] && [lsearch {p n} [string index [lindex $order end] end]] >= 0 &&
+        set last [lindex $order end]
+        if {[llength $order] && ([lsearch $::ota_quiet $net] < 0) != ([lsearch $::ota_quiet $last] < 0)} {
+            lappend order -
+        } elseif {[regexp {^(.*)[np]$} $net -> stem] && [lsearch {p n} [string index [lindex $order end] end]] >= 0 &&
             [string range [lindex $order end] 0 end-1] eq $stem} {
             lappend order -
         }
