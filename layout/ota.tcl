@@ -209,7 +209,15 @@ foreach rows $ota_bands {
     set tall_low [ota_height $low]
     set tall_high [ota_height $high]
     set ylow [expr {$base + $tall_low + 2.5}]
-    set bustop [bus_start [expr {$ylow + 1.2}] [ota_tracks $low $high]]
+    set tracks [ota_tracks $low $high]
+
+    # give every port a track in the top band
+    if {$band == [llength $ota_bands] - 1} {
+        foreach net $ota_ports {
+            if {[lsearch $tracks $net] < 0} { lappend tracks - $net }
+        }
+    }
+    set bustop [bus_start [expr {$ylow + 1.2}] $tracks]
     set yhigh [expr {$bustop + 0.2}]
     set x 2.0
     foreach section $low {

@@ -164,9 +164,11 @@ proc riser {net names} {
         array set t [lindex $buses($name) 0]
         array set r [lindex $buses($name) 1]
         lappend ys $t($net)
-        set xs [lsort -real $r($net)]
-        lappend lows [lindex $xs 0]
-        lappend highs [lindex $xs end]
+        if {[info exists r($net)]} {
+            set xs [lsort -real $r($net)]
+            lappend lows [lindex $xs 0]
+            lappend highs [lindex $xs end]
+        }
         array unset t
         array unset r
     }
