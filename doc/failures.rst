@@ -185,9 +185,20 @@ These were met on the drawn int1 and OTA, in the kit's KLayout deck and in LVS t
 
 **Coupling between capacitor stubs.** With a stub from every 50 fF unit, the alternating sump and sumn stubs of the Cf1 array ran 0.25 µm apart for up to 100 µm, and the extraction coupled sump to sumn by 272 fF and outp to outn by 338 fF. Each capacitor column is now one net with its plates joined and one tap above it, and the arrays interleave by columns. The coupling fell to 8.9 fF and 7.4 fF.
 
-**Coupling between bus tracks.** Tracks 0.3 µm apart over several hundred micrometres coupled outp to outn by 94 fF and rp to rn by 36 fF. A vss shield now runs between every two tracks, which brings those pairs under 8 fF and adds the same wiring to vss instead.
+**Coupling between bus tracks.** Tracks 0.3 µm apart over several hundred micrometres coupled outp to outn by 94 fF and rp to rn by 36 fF. A vss shield between every two tracks brought those pairs under 8 fF but added the same wiring to vss instead. The tracks are now 1 µm apart and short, with an empty slot between the halves of a pair, which holds outp to outn at 6 fF and rp to rn at 8 fF without shields.
 
 **No tail current on the extraction.** int1_step reads the OTA tail from @n.xdut.xota.xmpt and @n.xdut.xota.xmptb, and the extracted int1 names its devices X0 and up, with XMPT drawn as five units. Every corner of int1_settling stopped with "no such vector as tail". Naming the Magic cell uses after the schematic devices did not carry into the extraction. This stays open until the bench reads the tail without device names.
 
-**Slow settling on the extraction.** With the extracted int1 and OTA, int1_step printed settle_us of 7.23 µs at tt and 7.60 µs at the slow corner, against 7 µs, and a step of 185.9 mV at the slow corner. The long, shielded bus puts about 190 fF on each summing node and 180 fF on each output, and 75 to 140 fF on the OTA's internal nodes. This stays open until the floorplan is compacted.
+**Slow settling on the extraction.** With the extracted int1 and OTA, int1_step printed settle_us of 7.23 µs at tt and 7.60 µs at the slow corner, against 7 µs, and a step of 185.9 mV at the slow corner. The long, shielded bus put about 190 fF on each summing node and 180 fF on each output, and 75 to 140 fF on the OTA's internal nodes. The OTA is now drawn in three bands with a bus each, Cf1 and the right-plate switches sit between the OTA and Cs1, and no track is shielded. The extraction then settled in 4.20 µs at tt and 6.25 µs at the slow corner (see Layout of the first integrator).
 
+**Rail stubs beside gate stubs.** In the first banded OTA, boost carried 30 fF to vdd. Every unit ran its drain, gate and source to the bus on stubs about 0.5 µm apart, so the gate stub of each MPTB unit ran beside its vdd source stub for the whole height of the bus. Drains and sources on a row's rail are now tied to the tap strip in Metal1, which took boost to vdd down to 4 fF.
+
+**Metal1 tie beside the gate contacts.** The first Metal1 ties broke M1.b in 76 places, because the kit contacts a one-finger gate at both ends (topc and botc), and a tie that passes the far contact of a long device comes within 0.1 µm of it. The OTA's units are now drawn with the top contact alone, and the units above a bus are flipped, so that the contact faces the bus and the tie leaves on the other side.
+
+**Riser beside a stub of its own net.** A riser placed 0.25 µm from a stub of the same net left a Metal3 notch and two Via3 too close (M3.b, V3.b), because the clearance test skipped stubs of the riser's own net. Risers now clear every stub except one at exactly their own position.
+
+**Wells of two bands too close.** The PMOS rows of two bands, one above the other, had their wells 0.6 µm apart (NW.b). The bands are now 3 µm apart above the tallest unit of the lower band.
+
+**Detector nodes across a band.** In an earlier order of the bands, detect spanned 137 µm, from the replica sinks at the left of the middle band to MPDC at its right end, and carried 31 fF. Removing the coupling capacitors of the detector, excess, replica, leak, load and cmref nets from a copy of the tt deck cut settle_us from 4.64 µs to 3.89 µs, more than removing those of the summing nodes and rp and rn (3.95 µs). The excess mirror and replica sinks now sit under the detector pairs, and MPDC between the replica and detector pairs, which took detect to 14 fF and settle_us at tt to 4.31 µs.
+
+**Port without a track in the top band.** A row order that put the common-mode sense in the middle band left vocm with no track in the top band, and Magic stopped with "can't read track(vocm)" before writing any GDS. Every port now gets a track in the top band, which a riser joins to the band that uses it.
