@@ -7,21 +7,22 @@ set out [file normalize $here/../build/layout]
 
 load int1 -silent
 set devices 0
+set stubs {}
+unset port_order
 
 # Bus tracks, the capacitor plates lowest for short stubs
-# Node T (tp, tn) runs unshielded, because every femtofarad on it lowers the
-# trim coupling. Its neighbours lp and ln end at the Cs1 switches, before Ca.
-# The trim bottom plates run only over the trim switches and arrays, clear of
-# rp and rn, which end at Ca.
+# No track is shielded. Node T shares the slots of the summing nodes, which
+# end at the Cs1 switches. The trim bottom plates run only over the trim arrays
+# and switches, clear of rp and rn, which end at Ca.
 set tracks {
-    sump sumn outp outn rp rn lp tp - - tn ln
+    outp sump/tp - sumn/tn outn rp - rn lp - ln - -
     bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 tbp tap tan tbn
     t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vtrp vtrn
     p1 p1b p2 p2b p1d p1db p2d p2db da dab db dbb
     inp inn vrefp vrefn vcmi vss vdd ib vcm
 }
 set bus 6.0
-set bustop [bus_start $bus $tracks {tp tn}]
+set bustop [bus_start $bus $tracks]
 
 # Place the OTA below the bus
 load ota
@@ -40,27 +41,17 @@ foreach {port net} $otanets {
     lassign [dict get $ota_pins $port] px py
     stub [expr {$px + $ota_dx}] [expr {$py + $ota_dy}] $net metal4
 }
-set x [expr {[lindex $bb 2] - [lindex $bb 0] + 10.0}]
+set x [expr {[lindex $bb 2] - [lindex $bb 0] + 3.0}]
 
-# Cs1 and Cf1, 10 um pitch in four rows, every column of one net
-# Cs1 columns are D P N N P D inside dummy rows, and Cf1 columns P N N P P N N P.
+# Cf1 next to the OTA inputs, columns P N N P of eight units between dummy
+# columns
 set y1 -10.0
-set cx $x
+set cx [expr {$x + 5.0}]
 foreach kind {D P N N P D} {
-    mim int1 $cx 0.0 1 5.72 0 vss vss
     switch $kind {
-        D { mim int1 $cx $y1 2 5.72 1 vss vss }
-        P { mim int1 $cx $y1 2 5.72 1 lp rp }
-        N { mim int1 $cx $y1 2 5.72 1 ln rn }
-    }
-    mim int1 $cx -30.0 1 5.72 2 vss vss
-    set cx [expr {$cx + 10.0}]
-}
-foreach kind {P N N P P N N P D} {
-    switch $kind {
-        P { mim int1 $cx 0.0 4 5.72 0 outp sump }
-        N { mim int1 $cx 0.0 4 5.72 0 outn sumn }
-        D { mim int1 $cx 0.0 4 5.72 0 vss vss }
+        P { mim int1 $cx 0.0 8 5.72 0 outp sump }
+        N { mim int1 $cx 0.0 8 5.72 0 outn sumn }
+        D { mim int1 $cx 0.0 8 5.72 0 vss vss }
     }
     set cx [expr {$cx + 10.0}]
 }
@@ -69,8 +60,8 @@ set x $cx
 # Switches
 # Name, d, gate, s for each transmission gate: NMOS gate, then PMOS gate.
 set gates {
-    cm_p vcmi p1 p1b rp      sm_p rp p2 p2b sump
-    cm_n vcmi p1 p1b rn      sm_n rn p2 p2b sumn
+    sm_p rp p2 p2b sump      sm_n rn p2 p2b sumn
+    cm_p vcmi p1 p1b rp      cm_n vcmi p1 p1b rn
     in_p inp p1d p1db lp     in_n inn p1d p1db ln
     ra_p vrefp da dab lp     ra_n vrefn da dab ln
     rb_p vrefn db dbb lp     rb_n vrefp db dbb ln
@@ -84,19 +75,28 @@ for {set i 0} {$i < 6} {incr i} {
     lappend gates sa${i}_p bp$i t$i tb$i tap  sb${i}_p bp$i tb$i t$i tbp
     lappend gates sa${i}_n bn$i t$i tb$i tbn  sb${i}_n bn$i tb$i t$i tan
 }
-set ring {}
+set right {}
+set left {}
+set reset {}
 set trim {}
 foreach {name d gn gp s} $gates {
-    set list [expr {[string match {[cs]m_*} $name] || [string match {[ir][nab]_*} $name] ? "ring" : "trim"}]
+    switch -glob $name {
+        [cs]m_* { set list right }
+        [ir][nab]_* { set list left }
+        tr_* { set list reset }
+        default { set list trim }
+    }
     lappend $list [list n $d $gn $s] [list p $d $gp $s]
 }
 for {set i 0} {$i < 6} {incr i} {
     lappend trim [list n tb$i t$i vss i] [list p tb$i t$i vdd i]
 }
-foreach group {ring trim} {
+
+# Draw one group of switches as an NMOS and a PMOS section
+proc switches {group} {
     foreach kind {n p} {
         set items {}
-        foreach entry [set $group] {
+        foreach entry $group {
             lassign $entry k d g s inverter
             if {$k ne $kind} continue
             if {$inverter eq "i"} {
@@ -107,16 +107,35 @@ foreach group {ring trim} {
         }
         section int1 $kind $items
     }
-
-    # Ca between the Cs1 switches and the trim, which keeps node T short
-    if {$group eq "ring"} {
-        set x [expr {$x + 4.0}]
-        mim int1 $x $y1 1 3.6 0 tp rp
-        mim int1 $x -20.0 1 3.6 1 tn rn
-        set x [expr {$x + 8.0}]
-    }
 }
-set x [expr {$x + 5.0}]
+
+# Right-plate switches next to Cf1, so that the summing nodes end there
+switches $right
+
+# Cs1, columns D P N N P D inside dummy rows
+set cx [expr {$x + 4.0}]
+foreach kind {D P N N P D} {
+    mim int1 $cx 0.0 1 5.72 0 vss vss
+    switch $kind {
+        D { mim int1 $cx $y1 2 5.72 1 vss vss }
+        P { mim int1 $cx $y1 2 5.72 1 lp rp }
+        N { mim int1 $cx $y1 2 5.72 1 ln rn }
+    }
+    mim int1 $cx -30.0 1 5.72 2 vss vss
+    set cx [expr {$cx + 10.0}]
+}
+set x [expr {$cx - 4.0}]
+
+# Input and reference switches on the left plates
+switches $left
+
+# Ca and node T's reset switches right at the trim arrays
+set x [expr {$x + 4.0}]
+mim int1 $x $y1 1 3.6 0 tp rp
+mim int1 $x -20.0 1 3.6 1 tn rn
+set x [expr {$x + 8.0}]
+switches $reset
+set x [expr {$x + 1.0}]
 
 # Trim unit, hand-painted because the generator clamps cap_cmim to 2 um
 proc trim_unit {x y} {
@@ -176,11 +195,11 @@ foreach {side top fixed} {p tp tbp n tn tan} {
     rect via5 [expr {$x0 + 2.0 - 0.31}] [expr {$y0 - 0.31}] [expr {$x0 + 2.0 + 0.31}] [expr {$y0 + 0.31}]
     stub [expr {$x0 + 18.0}] $y0 vss metal5
 
-    # Active rows, top plates joined along each row
+    # Active rows, top plates joined along each row and tapped near Ca
     for {set ar 0} {$ar < 4} {incr ar} {
         set y [expr {$y0 - 3.3 * ($ar + 1)}]
         rect metal6 [expr {$x0 + 4.0 - 0.82}] [expr {$y - 0.82}] [expr {$x0 + 64.82}] [expr {$y + 0.82}]
-        set gx [expr {$x0 + 4.0 * (2 + 4 * $ar) + 2.0}]
+        set gx [expr {$x0 + 4.0 * [lindex {1 2 3 5} $ar] + 2.0}]
         rect metal5 [expr {$gx - 0.31}] [expr {$y - 0.75}] [expr {$gx + 0.31}] [expr {$y + 0.31}]
         rect via5 [expr {$gx - 0.31}] [expr {$y - 0.31}] [expr {$gx + 0.31}] [expr {$y + 0.31}]
         stub $gx [expr {$y - 0.55}] $top metal5
@@ -193,6 +212,11 @@ foreach {side top fixed} {p tp tbp n tn tan} {
     }
     set x [expr {$x0 + 80.0}]
 }
+
+# Trim switches and bit inverters after the arrays, so that the bottom-plate
+# tracks run clear of node T's
+set x [expr {$x - 6.0}]
+switches $trim
 
 # Tracks and ports
 bus_finish {vdd vss inp inn vrefp vrefn vcmi vtrp vtrn vcm t0 t1 t2 t3 t4 t5

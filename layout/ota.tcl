@@ -75,56 +75,60 @@ set ota_devices {
     MNBD   n boostn  boostn  vss     1    2   2
 }
 
-# Row order; a group names its devices, its units each and its pattern
-# X is a dummy unit with every terminal on the rail.
-set ota_nrow {
-    MNREF MNPB MNPK MNCA MNCB MNCP
-    {MNSP MNSN 5 {X A B B A B A A B B A X}}
-    MNBP MNBN MNKP MNKN MNT1 MNS1 MNS2 MNT2 MNS3 MNS4 MNRD MNRM1 MNRM2
-    MNDD4 MNDD3 MNDD2 MNDD1 MNDM MNDK MNLK MNLKK
-    MNST6 MNST5 MNST4 MNST3 MNST2 MNST1 MNSK MNBD
-}
-set ota_prow {
-    MPPB MPCN MPCB MPCA MPT MPTB
-    {MP1 MP2 2 {X A B B A X}}
-    MPKP MPKN MPLP MPLN MPMP MPMN MPBP MPBN MPCM
-    MPDT1 MPDA1 MPDA2 MPDT2 MPDB1 MPDB2 MPRT1 MPRA1 MPRA2 MPRT2 MPRB1 MPRB2
-    MPLD MPLM MPBD MPBX
+# Bands from the bottom up, each a row below its bus and a row above it
+# A row names its devices, or a matched group as its devices, units each and
+# pattern, where X is a dummy unit with every terminal on the rail. The top
+# band holds the inputs and outputs, next to int1's Cf1 array.
+set ota_bands {
+    {
+        {MNREF MNPB MNPK MNCA MNCB MNCP MNST6 MNST5 MNST4 MNST3 MNST2 MNST1}
+        {MPPB MPCN MPCB MPCA MPRT1 MPRT2}
+    }
+    {
+        {MPT MPTB MPBP MPBN MPBD MPBX MPLM MPLD MPLP MPLN MPMP MPMN}
+        {MNBD MNBP MNBN MNLK MNLKK MNDK MNSK MNDM MNDD1 MNDD2 MNDD3 MNDD4 MNRM1 MNRM2 MNRD}
+    }
+    {
+        {{MNSP MNSN 5 {X A B B A B A A B B A X}} MNKP MNKN}
+        {MNT1 MNS1 MNS2 MNT2 MNS3 MNS4 MPCM MPDT1 MPDT2 MPRA1 MPRA2 MPRB1 MPRB2 MPDC
+         MPDA1 MPDA2 MPDB1 MPDB2 {MP1 MP2 2 {X A B B A X}} MPKP MPKN}
+    }
 }
 set ota_ports {vdd vss inp inn outp outn vocm ib}
+set ota_quiet {vdd vss ib vocm pbias pbmid cascn cnmid cascp cpmid}
 
 set here [file dirname [file normalize [info script]]]
 source $here/place.tcl
 
 load ota -silent
 set devices 0
+set stubs {}
+set port_order $ota_ports
 foreach {name kind d g s w l nf} $ota_devices {
     set device($name) [list $kind $d $g $s $w $l $nf]
 }
 
-# Bus between the rows, one track a net
-set nets {}
-foreach {name kind d g s w l nf} $ota_devices {
-    foreach net [list $d $g $s] {
-        if {[lsearch $nets $net] < 0} { lappend nets $net }
-    }
-}
-set tall 0.0
-foreach {name kind d g s w l nf} $ota_devices {
-    set tall [expr {max($tall, double($w) / $nf)}]
-}
-set bustop [bus_start [expr {$tall / 2.0 + 1.5}] $nets]
-
-# Expand a row into section items
+# Expand a row into sections, one a run of devices of one kind
 # Every finger is a unit of its own, which keeps each pad on the outside
-# where it can grow to its minimum area. A matched group is placed by its
-# pattern.
-proc ota_items {row kind} {
+# where it can grow to its minimum area. MPDC sits in a well of its own on
+# detect, so it starts a section.
+proc ota_sections {row} {
     global device
+    set sections {}
+    set kind ""
+    set body ""
     set items {}
     foreach item $row {
+        set name [lindex $item 0]
+        lassign $device($name) k d g s w l nf
+        set well [expr {$k eq "p" && $s eq "detect" ? "detect" : ""}]
+        if {$k ne $kind || $well ne $body || $body ne ""} {
+            if {[llength $items]} { lappend sections [list $kind $body $items] }
+            set kind $k
+            set body $well
+            set items {}
+        }
         if {[llength $item] == 1} {
-            lassign $device($item) k d g s w l nf
             for {set i 0} {$i < $nf} {incr i} {
                 lappend items [list $d $g $s [expr {double($w) / $nf}] $l 1]
             }
@@ -134,7 +138,7 @@ proc ota_items {row kind} {
         lassign $device($a) k da ga sa w l nf
         lassign $device($b) k db gb sb
         set unit [expr {double($w) / $units}]
-        set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
+        set rail [expr {$k eq "n" ? "vss" : "vdd"}]
         foreach slot $pattern {
             switch $slot {
                 A { lappend items [list $da $ga $sa $unit $l 1] }
@@ -143,31 +147,124 @@ proc ota_items {row kind} {
             }
         }
     }
-    return $items
+    lappend sections [list $kind $body $items]
+    return $sections
 }
 
-# NMOS below the bus and PMOS above it, MPDC in a well of its own on detect
-set x 2.0
-section ota n [ota_items $ota_nrow n]
-set nend $x
-set tallp 0.0
-foreach {name kind d g s w l nf} $ota_devices {
-    if {$kind eq "p"} { set tallp [expr {max($tallp, double($w) / $nf)}] }
+# Order a band's tracks, nets with most terminals in the lower row lowest
+# Bias nets and rails go mid-bus, a slot away from the signal nets, which
+# take the ends. The two halves of a differential pair are a slot apart.
+proc ota_tracks {sections_low sections_high} {
+    set score [dict create]
+    foreach sections [list $sections_low $sections_high] side {-1 1} {
+        foreach section $sections {
+            foreach item [lindex $section 2] {
+                lassign $item d g s
+                foreach net [list $d $g $s] {
+                    dict incr score $net $side
+                    dict lappend count $net 1
+                }
+            }
+        }
+    }
+    set nets {}
+    dict for {net value} $score {
+        set side [expr {$value + 0.1 * $value / [llength [dict get $count $net]]}]
+        if {[lsearch $::ota_quiet $net] >= 0} { set side [expr {$side / 100.0}] }
+        lappend nets [list $net $side]
+    }
+    set order {}
+    foreach entry [lsort -real -index 1 [lsort -index 0 $nets]] {
+        set net [lindex $entry 0]
+        set last [lindex $order end]
+        if {[llength $order] && ([lsearch $::ota_quiet $net] < 0) != ([lsearch $::ota_quiet $last] < 0)} {
+            lappend order -
+        } elseif {[regexp {^(.*)[np]$} $net -> stem] && [lsearch {p n} [string index [lindex $order end] end]] >= 0 &&
+            [string range [lindex $order end] 0 end-1] eq $stem} {
+            lappend order -
+        }
+        lappend order $net
+    }
+    return $order
 }
-set yp [expr {$bustop + $tallp / 2.0 + 1.0}]
-set x 2.0
-section ota p [ota_items $ota_prow p] "" $yp 1
-section ota p [ota_items MPDC p] detect $yp 1
-set x [expr {max($x, $nend)}]
 
-# Run the ports out to columns at the right edge
+proc ota_height {sections} {
+    set tall 0.0
+    foreach section $sections {
+        foreach item [lindex $section 2] {
+            set tall [expr {max($tall, [lindex $item 3])}]
+        }
+    }
+    return $tall
+}
+
+# Draw the bands from the bottom up
+set base 0.0
+set right 0.0
+set band 0
+foreach rows $ota_bands {
+    lassign $rows low high
+    set low [ota_sections $low]
+    set high [ota_sections $high]
+    set tall_low [ota_height $low]
+    set tall_high [ota_height $high]
+    set ylow [expr {$base + $tall_low + 2.5}]
+    set tracks [ota_tracks $low $high]
+
+    # give every port a track in the top band
+    if {$band == [llength $ota_bands] - 1} {
+        foreach net $ota_ports {
+            if {[lsearch $tracks $net] < 0} { lappend tracks - $net }
+        }
+    }
+    set bustop [bus_start [expr {$ylow + 1.2}] $tracks]
+    set yhigh [expr {$bustop + 0.2}]
+    set x 2.0
+    foreach section $low {
+        lassign $section kind body items
+        section ota $kind $items $body $ylow 0 1
+    }
+    set right [expr {max($right, $x)}]
+    set x 2.0
+    foreach section $high {
+        lassign $section kind body items
+        section ota $kind $items $body $yhigh 1 1
+    }
+    set right [expr {max($right, $x)}]
+    bus_save $band
+    set base [expr {$yhigh + $tall_high + 3.0}]
+    incr band
+}
+set top [expr {$band - 1}]
+
+# Join the bands' tracks of every net that more than one band uses
+set shared [dict create]
+for {set b 0} {$b < $band} {incr b} {
+    foreach net [dict keys [lindex $buses($b) 0]] {
+        dict lappend shared $net $b
+    }
+}
+dict for {net names} $shared {
+    if {[llength $names] > 1} { riser $net $names }
+}
+
+# Run the ports out to columns at the right edge of the top band
+# Each input column stands beside the output that it feeds back from, and
+# quiet columns stand between the two halves, because these columns run
+# side by side up to int1's bus.
+bus_load $top
+set x $right
 set ota_pins {}
-foreach net $ota_ports {
+foreach net {vss inn outp vdd ib vocm inp outn} {
     pin $x $net
     dict set ota_pins $net [list $x $track($net)]
-    set x [expr {$x + 0.5}]
+    set x [expr {$x + 1.0}]
 }
-bus_finish $ota_ports
+bus_save $top
+for {set b 0} {$b < $band} {incr b} {
+    bus_load $b
+    bus_finish [expr {$b == $top ? $ota_ports : {}}]
+}
 
 puts "ota: $devices devices"
 set out [file normalize $here/../build/layout]

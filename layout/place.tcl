@@ -1,23 +1,24 @@
 # Placement and bus procs
 
 # Set the bus: one Metal4 track a net, upward from y0 at 1 um pitch
-# A vss shield runs between every two tracks, because unshielded neighbours
-# 0.3 um apart coupled by up to 94 fF (outp to outn). A "-" leaves a slot
-# empty, and a net in quiet gets no shield beside it, so that it carries
-# less capacitance to vss.
-proc bus_start {y0 nets {quiet {}}} {
+# A "-" leaves a slot empty, and nets joined by "/" share a slot end to end. A net in shielded gets a vss shield on each side
+# that faces another net. Shields are kept for few nets, because on a long
+# bus they doubled every track's capacitance, while unshielded tracks 0.8 um
+# apart couple by only a few femtofarads over 100 um.
+proc bus_start {y0 nets {shielded {}}} {
     global track reach shields
     array unset track
     array unset reach
     set shields {}
-    set ::stubs {}
     set y $y0
     set last "-"
     foreach net $nets {
-        if {$net ne "-" && $last ne "-" && [lsearch $quiet $net] < 0 && [lsearch $quiet $last] < 0} {
+        if {$net ne "-" && $last ne "-" && ([lsearch $shielded $net] >= 0 || [lsearch $shielded $last] >= 0)} {
             lappend shields [expr {$y - 0.5}]
         }
-        if {$net ne "-"} { set track($net) $y }
+        foreach part [split $net /] {
+            if {$part ne "-"} { set track($part) $y }
+        }
         set last $net
         set y [expr {$y + 1.0}]
     }
@@ -66,11 +67,13 @@ proc stub {x y net {from metal2}} {
 proc clear {x y net} {
     global track
     set t $track($net)
-    set lo [expr {min($y, $t) - 0.145}]
-    set hi [expr {max($y, $t) + 0.145}]
+    return [clear_span $x [expr {min($y, $t) - 0.145}] [expr {max($y, $t) + 0.145}] $net]
+}
+
+proc clear_span {x lo hi net {strict 0}} {
     foreach old $::stubs {
         lassign $old ox olo ohi onet
-        if {$onet eq $net} continue
+        if {$onet eq $net && (!$strict || abs($ox - $x) < 0.01)} continue
         if {abs($ox - $x) < 0.45 && $lo < $ohi + 0.25 && $olo < $hi + 0.25} { return 0 }
     }
     return 1
@@ -95,22 +98,29 @@ proc bus_finish {ports} {
     }
 
     # Tie the shields and the vss track together at the left end
-    set strap [expr {$left - 1.0}]
-    foreach y [concat $shields $track(vss)] {
-        cut via3 $strap $y
+    if {[llength $shields]} {
+        set strap [expr {$left - 1.0}]
+        foreach y [concat $shields $track(vss)] {
+            cut via3 $strap $y
+        }
+        set ys [lsort -real [concat $shields $track(vss)]]
+        rect metal3 [expr {$strap - 0.1}] [expr {[lindex $ys 0] - 0.145}] [expr {$strap + 0.1}] [expr {[lindex $ys end] + 0.145}]
+        foreach y $shields {
+            rect metal4 [expr {$strap - 0.15}] [expr {$y - 0.1}] [expr {$right + 0.15}] [expr {$y + 0.1}]
+        }
+        lappend reach(vss) $strap
     }
-    rect metal3 [expr {$strap - 0.1}] [expr {$track(vss) - 0.145}] [expr {$strap + 0.1}] [expr {[lindex $shields end] + 0.145}]
-    rect metal3 [expr {$strap - 0.1}] [expr {[lindex $shields 0] - 0.145}] [expr {$strap + 0.1}] [expr {$track(vss) + 0.145}]
-    foreach y $shields {
-        rect metal4 [expr {$strap - 0.15}] [expr {$y - 0.1}] [expr {$right + 0.15}] [expr {$y + 0.1}]
-    }
-    lappend reach(vss) $strap
 
+    set spans {}
     foreach net [array names reach] {
         set xs [lsort -real $reach($net)]
         set x1 [expr {[lindex $xs 0] - 0.15}]
         set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 1.0)}]
         set y $track($net)
+        foreach {other a b} [dict get [dict merge [dict create $y {}] $spans] $y] {
+            if {$x1 < $b + 1.0 && $a < $x2 + 1.0} { error "tracks of $net and $other overlap" }
+        }
+        dict lappend spans $y $net $x1 $x2
         rect metal4 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
     }
     set index 1
@@ -120,8 +130,67 @@ proc bus_finish {ports} {
         set y $track($net)
         box ${x}um ${y}um ${x}um ${y}um
         label $net c metal4
-        port make $index
+        port make [expr {[info exists ::port_order] ? [lsearch $::port_order $net] + 1 : $index}]
         incr index
+    }
+}
+
+# Keep the tracks of one bus while another is drawn
+proc bus_save {name} {
+    global track reach shields buses
+    set buses($name) [list [array get track] [array get reach] $shields]
+}
+
+proc bus_load {name} {
+    global track reach shields buses
+    array unset track
+    array unset reach
+    lassign $buses($name) tracks reaches shields
+    array set track $tracks
+    array set reach $reaches
+}
+
+# Join the tracks of net in the saved buses by one Metal3 riser
+# The riser is placed where it clears every stub, as near the middle of the
+# spans that the tracks already cover as it can be.
+proc riser {net names} {
+    global buses
+    set ys {}
+    set left -1e9
+    set right 1e9
+    set lows {}
+    set highs {}
+    foreach name $names {
+        array set t [lindex $buses($name) 0]
+        array set r [lindex $buses($name) 1]
+        lappend ys $t($net)
+        if {[info exists r($net)]} {
+            set xs [lsort -real $r($net)]
+            lappend lows [lindex $xs 0]
+            lappend highs [lindex $xs end]
+        }
+        array unset t
+        array unset r
+    }
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
+    set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+    set a [tcl::mathfunc::max {*}$lows]
+    set b [tcl::mathfunc::min {*}$highs]
+    set mid [expr {($a + $b) / 2.0}]
+    set mid [expr {round($mid * 20) / 20.0}]
+    for {set k 0} {$k < 2000} {incr k} {
+        set x [expr {$mid + ($k % 2 ? 1 : -1) * 0.25 * (($k + 1) / 2)}]
+        if {[clear_span $x $lo $hi $net 1]} break
+    }
+    rect metal3 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    lappend ::stubs [list $x $lo $hi $net]
+    foreach name $names y $ys {
+        cut via3 $x $y
+        lassign $buses($name) tracks reaches shields
+        array set r $reaches
+        lappend r($net) $x
+        set buses($name) [list $tracks [array get r] $shields]
+        array unset r
     }
 }
 
@@ -131,13 +200,16 @@ proc bus_finish {ports} {
 # gate finger is taken from its top contact.
 proc mos {top type x y w l nf d g s} {
     global devices kit
-    set key "$type $w $l $nf"
+    set one [expr {[llength $::rail] > 0}]
+    set key "$type $w $l $nf $one"
     if {![info exists kit($key)]} {
         # move the gate contacts of a narrow device out, because the kit's
         # spacing leaves their Metal1 too close to the drain and source (M1.b)
         set reach [expr {$w < 0.3 ? 0.27 : $w < 0.5 ? 0.24 : 0.22}]
         box 0 0 0 0
-        magic::gencell sg13g2::$type dev w $w l $l nf $nf gate_to_polycont $reach
+        # a unit tied to its tap strip is contacted at the top of its gate
+        # alone, which leaves the other end clear for the Metal1 tie
+        magic::gencell sg13g2::$type dev w $w l $l nf $nf gate_to_polycont $reach botc [expr {!$one}]
         set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
         delete
         load $cell
@@ -157,30 +229,45 @@ proc mos {top type x y w l nf d g s} {
     set oy [expr {$y - ($y1 + $y2) / 2.0}]
     set pitch [expr {[lindex $spos 0] - [lindex $dpos 0]}]
 
+    # a flipped unit has its gate contacts below, towards the bus
+    set flip [expr {[llength $::rail] && [lindex $::rail 1] > $y}]
+    set y0 [expr {$oy + [lindex $dpos 1]}]
+    set yg [expr {$oy + [lindex $gpos 1]}]
+    if {$flip} {
+        set y0 [expr {2 * $y - $y0}]
+        set yg [expr {2 * $y - $yg}]
+    }
+
     # move right until no stub meets one from the other row
     for {set try 0} {$try < 200} {incr try} {
         set ox [expr {$x - $x1}]
         set fits 1
         for {set k 0} {$k <= $nf && $fits} {incr k} {
             set net [expr {$k % 2 ? $s : $d}]
-            set fits [clear [expr {$ox + [lindex $dpos 0] + $k * $pitch}] [expr {$oy + [lindex $dpos 1]}] $net]
+            if {$net eq [lindex $::rail 0]} continue
+            set fits [clear [expr {$ox + [lindex $dpos 0] + $k * $pitch}] $y0 $net]
         }
         for {set k 0} {$k < $nf && $fits} {incr k} {
-            set fits [clear [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}] [expr {$oy + [lindex $gpos 1]}] $g]
+            set fits [clear [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}] $yg $g]
         }
         if {$fits} break
         set x [expr {$x + 0.5}]
     }
     box [expr {$ox + $x1}]um [expr {$oy + $y1}]um [expr {$ox + $x1}]um [expr {$oy + $y1}]um
     getcell $cell
+    if {$flip} { upsidedown }
     identify m[incr devices]
     select clear
 
-    set y0 [expr {$oy + [lindex $dpos 1]}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $s : $d}]
         set xs [expr {$ox + [lindex $dpos 0] + $k * $pitch}]
-        stub $xs $y0 $net
+        lassign $::rail rail ytap
+        if {$net eq $rail} {
+            rect metal1 [expr {$xs - 0.08}] [expr {min($y0, $ytap)}] [expr {$xs + 0.08}] [expr {max($y0, $ytap)}]
+        } else {
+            stub $xs $y0 $net
+        }
         # widen the outer pads outward to their minimum areas
         if {$k == 0 || $k == $nf} {
             set out [expr {$k == 0 ? -1 : 1}]
@@ -192,11 +279,13 @@ proc mos {top type x y w l nf d g s} {
     }
     for {set k 0} {$k < $nf} {incr k} {
         set xg [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}]
-        set yg [expr {$oy + [lindex $gpos 1]}]
         stub $xg $yg $g
-        rect metal2 [expr {$xg - 0.14}] [expr {$yg - 0.145}] [expr {$xg + 0.14}] [expr {$yg + 0.45}]
+        set out [expr {$flip ? -1 : 1}]
+        rect metal2 [expr {$xg - 0.14}] [expr {min($yg - $out * 0.145, $yg + $out * 0.45)}] \
+            [expr {$xg + 0.14}] [expr {max($yg - $out * 0.145, $yg + $out * 0.45)}]
         set yb [expr {2 * $y0 - $yg}]
-        rect metal2 [expr {$xg - 0.14}] [expr {$yb - 0.45}] [expr {$xg + 0.14}] [expr {$yb + 0.145}]
+        rect metal2 [expr {$xg - 0.14}] [expr {min($yb + $out * 0.145, $yb - $out * 0.45)}] \
+            [expr {$xg + 0.14}] [expr {max($yb + $out * 0.145, $yb - $out * 0.45)}]
     }
     return [expr {$x + $x2 - $x1}]
 }
@@ -255,22 +344,33 @@ proc mim {top x y n side slot bottom topnet} {
 }
 
 # Place one section of NMOS or PMOS from x, with its tap strip on the side
-# away from the bus (y above the bus puts the strip above the row)
+# away from the bus (above puts the strip above the row)
+# Every unit has its bus-side diffusion edge on y, so that narrow units beside
+# a wide one keep short stubs.
 # Every item is drain, gate, source, w, l and fingers.
-proc section {top kind items {body ""} {y 0.0} {above 0}} {
+proc section {top kind items {body ""} {y 0.0} {above 0} {strap 0}} {
     global x
     if {$body eq ""} { set body [expr {$kind eq "n" ? "vss" : "vdd"}] }
     set first $x
     set type sg13_lv_${kind}mos
-    set half 0.0
+    set tall 0.0
+    foreach item $items {
+        set tall [expr {max($tall, [lindex $item 3])}]
+    }
+    set ytap [expr {$above ? $y + $tall + 1.6 : $y - $tall - 1.6}]
+
+    # Tie rail drains and sources to the tap strip in Metal1
+    # A stub of their own would run beside the gate stub of the same unit
+    # up to the bus, which put up to 30 fF between boost and vdd.
+    set ::rail [expr {$strap ? [list $body $ytap] : {}}]
     foreach item $items {
         lassign $item d g s w l nf
-        set x [expr {[mos $top $type $x $y $w $l $nf $d $g $s] + 1.2}]
-        set half [expr {max($half, $w / 2.0 + 0.5)}]
+        set yc [expr {$above ? $y + $w / 2.0 : $y - $w / 2.0}]
+        set x [expr {[mos $top $type $x $yc $w $l $nf $d $g $s] + 1.2}]
     }
-    set ytap [expr {$above ? $y + $half + 1.1 : $y - $half - 1.1}]
-    set lo [expr {min($ytap - 0.6, $y - $half - 0.6)}]
-    set hi [expr {max($ytap + 0.6, $y + $half + 0.6)}]
+    set ::rail {}
+    set lo [expr {min($ytap - 0.6, $y - 1.1)}]
+    set hi [expr {max($ytap + 0.6, $y + 1.1)}]
     if {$kind eq "n"} {
         tap p [expr {$first - 1.5}] $x $ytap $body
     } else {
