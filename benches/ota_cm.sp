@@ -45,5 +45,6 @@ alter vtarget dc=-0.27
 op
 let cm_error_mv = ((v(outp)+v(outn))/2 - v(vocm))*1000
 echo "cm_error_mv = $&cm_error_mv"
+rusage time
 .endc
 .end
