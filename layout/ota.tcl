@@ -1,99 +1,98 @@
 # Folded-cascode OTA layout
 
-# Devices: name, kind, drain, gate, source, total w, l, fingers
+# Devices: name, kind, drain, gate, source, total width, length, fingers and
+# units in series in each finger
 set ota_devices {
-    MNREF  n ib      ib      vss     1.2  10  1
-    MNPB   n pbmid   ib      vss     1.2  10  1
-    MNPK   n pbias   cascn   pbmid   1    1   1
-    MPPB   p pbias   pbias   vdd     2    10  1
-    MPCN   p cascn   cpmid   vdd     4    1   1
-    MNCA   n cascn   cascn   cnmid   0.2  2   1
-    MNCB   n cnmid   cnmid   vss     0.15 30  1
-    MNCP   n cascp   ib      vss     0.36 10  1
-    MPCB   p cpmid   cpmid   vdd     4    1   1
-    MPCA   p cascp   cascp   cpmid   0.4  2   1
-    MPT    p tail    pbias   vdd     10   10  5
-    MPTB   p tail    boost   vdd     3    0.5 6
-    MP1    p foldn   inp     tail    4    5   1
-    MP2    p foldp   inn     tail    4    5   1
-    MNSP   n foldp   ib      vss     6    10  5
-    MNSN   n foldn   ib      vss     6    10  5
-    MNBP   n foldp   boostn  vss     3    2   6
-    MNBN   n foldn   boostn  vss     3    2   6
-    MNKP   n outp    cascn   foldp   6    2   1
-    MNKN   n outn    cascn   foldn   6    2   1
-    MPKP   p outp    cascp   loadp   2    2   1
-    MPKN   p outn    cascp   loadn   2    2   1
-    MPLP   p loadp   pbias   vdd     2    10  1
-    MPLN   p loadn   pbias   vdd     2    10  1
-    MPMP   p loadp   cmref   vdd     3    2   1
-    MPMN   p loadn   cmref   vdd     3    2   1
-    MPBP   p loadp   boost   vdd     1.5  0.5 3
-    MPBN   p loadn   boost   vdd     1.5  0.5 3
-    MNT1   n cmtail1 ib      vss     0.6  10  1
-    MNS1   n vdd     outp    cmtail1 2    2   1
-    MNS2   n cmref   vocm    cmtail1 2    2   1
-    MNT2   n cmtail2 ib      vss     0.6  10  1
-    MNS3   n vdd     outn    cmtail2 2    2   1
-    MNS4   n cmref   vocm    cmtail2 2    2   1
-    MPCM   p cmref   cmref   vdd     1    2   1
-    MPDT1  p dtail1  pbias   vdd     2    10  1
-    MPDA1  p vss     inp     dtail1  4    1   1
-    MPDA2  p detect  inn     dtail1  1    1   1
-    MPDT2  p dtail2  pbias   vdd     2    10  1
-    MPDB1  p vss     inn     dtail2  4    1   1
-    MPDB2  p detect  inp     dtail2  1    1   1
-    MPRT1  p rtail1  pbias   vdd     1    20  1
-    MPRA1  p vss     inp     rtail1  3    1   1
-    MPRA2  p replica inp     rtail1  2    1   1
-    MPRT2  p rtail2  pbias   vdd     1    20  1
-    MPRB1  p vss     inn     rtail2  3    1   1
-    MPRB2  p replica inn     rtail2  2    1   1
-    MNRD   n replica replica vss     0.5  14  1
-    MNRM1  n detect  replica vss     0.6  14  1
-    MNRM2  n detect  replica vss     0.6  14  1
-    MPDC   p excess  vss     detect  0.3  2   1
-    MNDD4  n excess  excess  dd3     0.15 3   1
-    MNDD3  n dd3     excess  dd2     0.15 3   1
-    MNDD2  n dd2     excess  dd1     0.15 3   1
-    MNDD1  n dd1     excess  vss     0.15 3   1
-    MNDM   n dmid    excess  vss     0.15 3   1
-    MNDK   n boost   cascn   dmid    1    1   1
-    MNLK   n lkmid   vss     vss     0.15 3   1
-    MNLKK  n leak    cascn   lkmid   1    1   1
-    MPLD   p leak    leak    vdd     0.5  2   1
-    MPLM   p boost   leak    vdd     0.5  2   1
-    MNST6  n stmid   ib      st5     0.3  12  1
-    MNST5  n st5     ib      st4     0.3  12  1
-    MNST4  n st4     ib      st3     0.3  12  1
-    MNST3  n st3     ib      st2     0.3  12  1
-    MNST2  n st2     ib      st1     0.3  12  1
-    MNST1  n st1     ib      vss     0.3  12  1
-    MNSK   n boost   cascn   stmid   1    1   1
-    MPBD   p boost   boost   vdd     0.5  0.5 1
-    MPBX   p boostn  boost   vdd     1    0.5 2
-    MNBD   n boostn  boostn  vss     1    2   2
+    MNREF  n ib      ib      vss     1.2  10   1  1
+    MNPB   n pbmid   ib      vss     1.2  10   1  1
+    MNPK   n pbias   cascn   pbmid   1    1    1  1
+    MPPB   p pbias   pbias   vdd     2    10   1  1
+    MPCN   p cascn   cpmid   vdd     4    1    1  1
+    MNCA   n cascn   cascn   cnmid   0.2  2    1  1
+    MNCB   n cnmid   cnmid   vss     0.15 30   1  1
+    MNCP   n cascp   ib      vss     0.36 10   1  1
+    MPCB   p cpmid   cpmid   vdd     4    1    1  1
+    MPCA   p cascp   cascp   cpmid   0.4  2    1  1
+    MPT    p tail    pbias   vdd     10   10   5  1
+    MPTB   p tail    boost   vdd     1.8  0.3  6  1
+    MP1    p foldn   inp     tail    4    5    1  1
+    MP2    p foldp   inn     tail    4    5    1  1
+    MNSP   n foldp   ib      vss     12   10   10 2
+    MNSN   n foldn   ib      vss     12   10   10 2
+    MNBP   n foldp   boostn  vss     3    1    6  1
+    MNBN   n foldn   boostn  vss     3    1    6  1
+    MNKP   n outp    cascn   foldp   6    2    1  1
+    MNKN   n outn    cascn   foldn   6    2    1  1
+    MPKP   p outp    cascp   loadp   2    2    1  1
+    MPKN   p outn    cascp   loadn   2    2    1  1
+    MPLP   p loadp   pbias   vdd     2    10   1  1
+    MPLN   p loadn   pbias   vdd     2    10   1  1
+    MPMP   p loadp   cmref   vdd     3    2    3  1
+    MPMN   p loadn   cmref   vdd     3    2    3  1
+    MPBP   p loadp   boost   vdd     0.9  0.3  3  1
+    MPBN   p loadn   boost   vdd     0.9  0.3  3  1
+    MNT1   n cmtail1 ib      vss     0.6  10   1  1
+    MNS1   n vdd     outp    cmtail1 2    2    1  1
+    MNS2   n cmref   vocm    cmtail1 2    2    1  1
+    MNT2   n cmtail2 ib      vss     0.6  10   1  1
+    MNS3   n vdd     outn    cmtail2 2    2    1  1
+    MNS4   n cmref   vocm    cmtail2 2    2    1  1
+    MPCM   p cmref   cmref   vdd     1    2    1  1
+    MPDT1  p dtail1  pbias   vdd     2    10   1  1
+    MPDA1  p vss     inp     dtail1  8    2    4  1
+    MPDA2  p detect  inn     dtail1  2    2    1  1
+    MPDT2  p dtail2  pbias   vdd     2    10   1  1
+    MPDB1  p vss     inn     dtail2  8    2    4  1
+    MPDB2  p detect  inp     dtail2  2    2    1  1
+    MPRT1  p rtail1  pbias   vdd     2    10   1  2
+    MPRA1  p vss     inp     rtail1  8    2    4  1
+    MPRA2  p replica inp     rtail1  2    2    1  1
+    MPRT2  p rtail2  pbias   vdd     2    10   1  2
+    MPRB1  p vss     inn     rtail2  8    2    4  1
+    MPRB2  p replica inn     rtail2  2    2    1  1
+    MNRD   n replica replica vss     0.9  14   3  1
+    MNRM   n detect  replica vss     2.4  14   8  1
+    MPDC   p excess  vss     detect  1    0.5  1  1
+    MNDD   n excess  excess  vss     0.15 1.5  1  4
+    MNDM   n dmid    excess  vss     0.3  1.5  2  1
+    MNDK   n boost   cascn   dmid    1    1    1  1
+    MNLK   n lkmid   vss     vss     0.3  1.5  2  1
+    MNLKK  n leak    cascn   lkmid   1    1    1  1
+    MPLD   p leak    leak    vdd     0.5  2    1  1
+    MPLM   p boost   leak    vdd     0.5  2    1  1
+    MPBK   p boost   pbias   vdd     0.8  10   2  1
+    MPWK   p excess  pbias   vdd     0.4  10   1  8
+    MPBD   p boost   boost   vdd     0.3  0.3  1  1
+    MPBX   p boostn  boost   vdd     0.6  0.3  2  1
+    MNBD   n boostn  boostn  vss     1    1    2  1
 }
 
 # Bands from the bottom up, each a row below its bus and a row above it
-# A row names its devices, or a matched group as its devices, units each and
-# pattern, where X is a dummy unit with every terminal on the rail. The top
-# band holds the inputs and outputs, next to int1's Cf1 array.
+# A row names its devices, or a matched group as its devices and a pattern
+# with a letter for each unit, A for the first device, B for the second and so
+# on, and X for a dummy unit with every terminal on the rail. A device in a
+# group is split into as many units as its letter appears. The top band holds
+# the inputs and outputs, next to int1's Cf1 array.
 set ota_bands {
     {
-        {MNREF MNPB MNPK MNCA MNCB MNCP MNST6 MNST5 MNST4 MNST3 MNST2 MNST1}
-        {MPPB MPCN MPCB MPCA MPRT1 MPRT2}
+        {MNREF MNPB MNPK MNCA MNCB MNCP}
+        {MPPB MPCN MPCB MPCA MPRT1 MPRT2 MPWK}
     }
     {
-        {MPT MPTB MPBP MPBN MPBD MPBX MPLM MPLD MPLP MPLN MPMP MPMN}
-        {MNBD MNBP MNBN MNLK MNLKK MNDK MNSK MNDM MNDD1 MNDD2 MNDD3 MNDD4 MNRM1 MNRM2 MNRD}
+        {MPT MPTB MPBP MPBN MPBD MPBX MPBK MPLM MPLD MPLP MPLN MPMP MPMN}
+        {MNBD MNBP MNBN MNLK MNLKK MNDK MNDM MNDD}
     }
     {
-        {{MNSP MNSN 5 {X A B B A B A A B B A X}} MNKP MNKN}
-        {MNT1 MNS1 MNS2 MNT2 MNS3 MNS4 MPCM MPDT1 MPDT2 MPRA1 MPRA2 MPRB1 MPRB2 MPDC
-         MPDA1 MPDA2 MPDB1 MPDB2 {MP1 MP2 2 {X A B B A X}} MPKP MPKN}
+        {MNT1 MNS1 MNS2 MNT2 MNS3 MNS4 {MNRM MNRD {A A B A A B A A B A A}}
+         {MNSP MNSN {X A B B A A B B A A B B A A B B A A B B A X}} MNKP MNKN}
+        {MPCM MPDT1 MPDT2 {MPRA1 MPRA2 MPRB1 MPRB2 {A C A C B D C A C A}} MPDC
+         {MPDA1 MPDA2 MPDB1 MPDB2 {A C A C B D C A C A}} {MP1 MP2 {X A B B A X}} MPKP MPKN}
     }
 }
+
+# Devices drawn with their channels upright, which keeps the long sink stacks
+# and replica mirror units from widening the cell
+set ota_turned {MNSP MNSN MNRM MNRD}
 set ota_ports {vdd vss inp inn outp outn vocm ib}
 set ota_quiet {vdd vss ib vocm pbias pbmid cascn cnmid cascp cpmid}
 
@@ -104,48 +103,54 @@ load ota -silent
 set devices 0
 set stubs {}
 set port_order $ota_ports
-foreach {name kind d g s w l nf} $ota_devices {
-    set device($name) [list $kind $d $g $s $w $l $nf]
+foreach {name kind d g s w l nf series} $ota_devices {
+    set device($name) [list $kind $d $g $s $w $l $nf $series]
 }
 
 # Expand a row into sections, one a run of devices of one kind
 # Every finger is a unit of its own, which keeps each pad on the outside
 # where it can grow to its minimum area. MPDC sits in a well of its own on
-# detect, so it starts a section.
+# detect, so it starts a section, and turned devices take a section of their
+# own, so that the units beside them keep their tap strip close.
 proc ota_sections {row} {
-    global device
+    global device ota_turned
     set sections {}
     set kind ""
+    set turned 0
     set body ""
     set items {}
     foreach item $row {
-        set name [lindex $item 0]
-        lassign $device($name) k d g s w l nf
+        set names [expr {[llength $item] == 1 ? $item : [lrange $item 0 end-1]}]
+        lassign $device([lindex $names 0]) k d g s
         set well [expr {$k eq "p" && $s eq "detect" ? "detect" : ""}]
-        if {$k ne $kind || $well ne $body || $body ne ""} {
+        set upright [expr {[lsearch $ota_turned [lindex $names 0]] >= 0}]
+        if {$k ne $kind || $well ne $body || $body ne "" || $upright != $turned} {
             if {[llength $items]} { lappend sections [list $kind $body $items] }
             set kind $k
             set body $well
+            set turned $upright
             set items {}
         }
+
+        # a single device as its fingers, a group by its pattern
         if {[llength $item] == 1} {
-            for {set i 0} {$i < $nf} {incr i} {
-                lappend items [list $d $g $s [expr {double($w) / $nf}] $l 1]
-            }
-            continue
+            set pattern [lrepeat [lindex $device($item) 6] A]
+        } else {
+            set pattern [lindex $item end]
         }
-        lassign $item a b units pattern
-        lassign $device($a) k da ga sa w l nf
-        lassign $device($b) k db gb sb
-        set unit [expr {double($w) / $units}]
         set rail [expr {$k eq "n" ? "vss" : "vdd"}]
-        foreach slot $pattern {
-            switch $slot {
-                A { lappend items [list $da $ga $sa $unit $l 1] }
-                B { lappend items [list $db $gb $sb $unit $l 1] }
-                X { lappend items [list $rail $rail $rail $unit $l 1] }
-            }
+        set letters {A B C D E F}
+        foreach name $names letter [lrange $letters 0 [llength $names]-1] {
+            lassign $device($name) k d g s w l nf series
+            set units [llength [lsearch -all $pattern $letter]]
+            set turned [expr {[lsearch $ota_turned $name] >= 0}]
+            set unit($letter) [list $d $g $s [expr {double($w) / $units}] $l $series [expr {$series > 1}] $turned]
         }
+        set unit(X) [lreplace $unit(A) 0 2 $rail $rail $rail]
+        foreach slot $pattern {
+            lappend items $unit($slot)
+        }
+        array unset unit
     }
     lappend sections [list $kind $body $items]
     return $sections
@@ -191,8 +196,10 @@ proc ota_tracks {sections_low sections_high} {
 proc ota_height {sections} {
     set tall 0.0
     foreach section $sections {
-        foreach item [lindex $section 2] {
-            set tall [expr {max($tall, [lindex $item 3])}]
+        lassign $section kind body items
+        foreach item $items {
+            lassign $item d g s w l nf series turned
+            set tall [expr {max($tall, [mos_height ota sg13_lv_${kind}mos $w $l $nf $turned])}]
         }
     }
     return $tall

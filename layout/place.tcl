@@ -63,11 +63,13 @@ proc stub {x y net {from metal2}} {
 }
 
 # Tell whether a stub from (x, y) to the track of net would clear every
-# stub of another net
+# other stub
+# A stub of the same net is cleared only at exactly the same place, because
+# two of them 0.2 um apart leave a notch in Metal3 and Via3 too close.
 proc clear {x y net} {
     global track
     set t $track($net)
-    return [clear_span $x [expr {min($y, $t) - 0.145}] [expr {max($y, $t) + 0.145}] $net]
+    return [clear_span $x [expr {min($y, $t) - 0.145}] [expr {max($y, $t) + 0.145}] $net 1]
 }
 
 proc clear_span {x lo hi net {strict 0}} {
@@ -194,18 +196,18 @@ proc riser {net names} {
     }
 }
 
-# Place a kit MOS with its left edge at x and its centre at y, run its
-# terminals to the bus, and return its right edge
-# nf fingers of w each. Drains and sources alternate from the left, and every
-# gate finger is taken from its top contact.
-proc mos {top type x y w l nf d g s} {
-    global devices kit
-    set one [expr {[llength $::rail] > 0}]
+# Generate a kit MOS once for each size and return its cell, bounding box
+# and the drain, source and gate label positions
+proc kit_mos {top type w l nf one} {
+    global kit
     set key "$type $w $l $nf $one"
     if {![info exists kit($key)]} {
         # move the gate contacts of a narrow device out, because the kit's
         # spacing leaves their Metal1 too close to the drain and source (M1.b)
         set reach [expr {$w < 0.3 ? 0.27 : $w < 0.5 ? 0.24 : 0.22}]
+        # raise it further on a short channel, where the gate pad would
+        # otherwise sit within 0.21 um of the drain and source pads (M2.b)
+        if {$l < 0.45} { set reach [expr {$reach + 0.13}] }
         box 0 0 0 0
         # a unit tied to its tap strip is contacted at the top of its gate
         # alone, which leaves the other end clear for the Metal1 tie
@@ -224,70 +226,168 @@ proc mos {top type x y w l nf d g s} {
         load $top
         set kit($key) [list $cell $bb {*}$at]
     }
-    lassign $kit($key) cell bb dpos spos gpos
-    lassign $bb x1 y1 x2 y2
-    set oy [expr {$y - ($y1 + $y2) / 2.0}]
-    set pitch [expr {[lindex $spos 0] - [lindex $dpos 0]}]
+    return $kit($key)
+}
 
-    # a flipped unit has its gate contacts below, towards the bus
-    set flip [expr {[llength $::rail] && [lindex $::rail 1] > $y}]
-    set y0 [expr {$oy + [lindex $dpos 1]}]
-    set yg [expr {$oy + [lindex $gpos 1]}]
-    if {$flip} {
-        set y0 [expr {2 * $y - $y0}]
-        set yg [expr {2 * $y - $yg}]
+# Height of a unit in its row, upright or turned
+proc mos_height {top type w l nf turned} {
+    if {!$turned} { return $w }
+    lassign [lindex [kit_mos $top $type $w $l $nf 1] 1] x1 y1 x2 y2
+    return [expr {$x2 - $x1 - 0.3}]
+}
+
+# Place a kit MOS with its left edge at x and its centre at y, run its
+# terminals to the bus, and return its right edge
+# nf fingers of w each. Drains and sources alternate from the left, or with
+# series set the fingers form one stack from d to s, whose inner diffusions
+# take no stub. Every gate finger is taken from its top contact. A turned
+# unit has its channel upright, with d on the bus side and s towards the tap.
+proc mos {top type x y w l nf d g s {series 0} {turned 0}} {
+    global devices
+    set one [expr {[llength $::rail] > 0}]
+    lassign [kit_mos $top $type $w $l $nf $one] cell bb dpos spos gpos
+    lassign $bb x1 y1 x2 y2
+    lassign $::rail rail ytap
+    set pitch [expr {[lindex $spos 0] - [lindex $dpos 0]}]
+    set flip [expr {$one && $ytap > $y}]
+
+    # diffusion and gate positions in the kit cell, and their nets
+    set points {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$series} {
+            set net [expr {$k == 0 ? $d : $k == $nf ? $s : ""}]
+        } else {
+            set net [expr {$k % 2 ? $s : $d}]
+        }
+        lappend points diff $k [expr {[lindex $dpos 0] + $k * $pitch}] [lindex $dpos 1] $net
+    }
+    # a single gate finger is stubbed from the far end of its pad, and a
+    # short one over its source side, which is tied to the rail, because a
+    # short channel leaves no room for a gate stub beside the drain stub
+    set shift 0.0
+    set rise 0.0
+    if {$nf == 1 && !$turned && $l < 0.45} {
+        set shift [expr {$s eq $rail ? 0.1 : $d eq $rail ? -0.1 : 0.0}]
+    }
+    if {$nf == 1 && ($turned || $shift != 0)} { set rise 0.25 }
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend points gate $k [expr {[lindex $dpos 0] + ($k + 0.5) * $pitch + $shift}] [expr {[lindex $gpos 1] + $rise}] $g
     }
 
     # move right until no stub meets one from the other row
     for {set try 0} {$try < 200} {incr try} {
-        set ox [expr {$x - $x1}]
+        set placed [mos_points $points $x $y $bb $flip $turned]
         set fits 1
-        for {set k 0} {$k <= $nf && $fits} {incr k} {
-            set net [expr {$k % 2 ? $s : $d}]
-            if {$net eq [lindex $::rail 0]} continue
-            set fits [clear [expr {$ox + [lindex $dpos 0] + $k * $pitch}] $y0 $net]
-        }
-        for {set k 0} {$k < $nf && $fits} {incr k} {
-            set fits [clear [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}] $yg $g]
+        foreach {what k px py net} $placed {
+            if {$net eq "" || ($what eq "diff" && $net eq $rail)} continue
+            if {![clear $px $py $net]} {
+                set fits 0
+                break
+            }
         }
         if {$fits} break
         set x [expr {$x + 0.5}]
     }
-    box [expr {$ox + $x1}]um [expr {$oy + $y1}]um [expr {$ox + $x1}]um [expr {$oy + $y1}]um
+
+    # place the cell, turned a quarter or flipped so that its gate contacts
+    # face the bus
+    if {$turned} {
+        box ${x}um [expr {$y - ($x2 - $x1) / 2.0}]um ${x}um [expr {$y - ($x2 - $x1) / 2.0}]um
+    } else {
+        box ${x}um [expr {$y - ($y2 - $y1) / 2.0}]um ${x}um [expr {$y - ($y2 - $y1) / 2.0}]um
+    }
     getcell $cell
-    if {$flip} { upsidedown }
+    if {$turned} {
+        clockwise [expr {$flip ? 270 : 90}]
+    } elseif {$flip} {
+        upsidedown
+    }
     identify m[incr devices]
     select clear
 
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [expr {$k % 2 ? $s : $d}]
-        set xs [expr {$ox + [lindex $dpos 0] + $k * $pitch}]
-        lassign $::rail rail ytap
-        if {$net eq $rail} {
-            rect metal1 [expr {$xs - 0.08}] [expr {min($y0, $ytap)}] [expr {$xs + 0.08}] [expr {max($y0, $ytap)}]
-        } else {
-            stub $xs $y0 $net
+    # tie rail diffusions to the tap strip, stub the rest
+    set map [list $x $y $bb $flip $turned]
+    foreach {what k px py net} $placed {
+        if {$what eq "gate"} {
+            stub $px $py $net
+        } elseif {$net ne "" && $net eq $rail} {
+            rect metal1 [expr {$px - 0.08}] [expr {min($py, $ytap)}] [expr {$px + 0.08}] [expr {max($py, $ytap)}]
+        } elseif {$net ne ""} {
+            stub $px $py $net
         }
-        # widen the outer pads outward to their minimum areas
+    }
+
+    # widen the outer diffusion pads outward to their minimum areas, and the
+    # inner ones of a stack away from its gate strip, which the kit runs over
+    # the whole finger
+    foreach {what k kx ky net} $points {
+        if {$what ne "diff"} continue
         if {$k == 0 || $k == $nf} {
             set out [expr {$k == 0 ? -1 : 1}]
-            rect metal1 [expr {min($xs, $xs + $out * 0.3)}] [expr {$y0 - 0.105}] \
-                [expr {max($xs, $xs + $out * 0.3)}] [expr {$y0 + 0.105}]
-            rect metal2 [expr {min($xs - $out * 0.1, $xs + $out * 0.42)}] [expr {$y0 - 0.145}] \
-                [expr {max($xs - $out * 0.1, $xs + $out * 0.42)}] [expr {$y0 + 0.145}]
+            kit_rect $map metal1 [expr {$kx + min(0, $out * 0.3)}] [expr {$ky - 0.105}] [expr {$kx + max(0, $out * 0.3)}] [expr {$ky + 0.105}]
+            kit_rect $map metal2 [expr {$kx + min(-$out * 0.1, $out * 0.42)}] [expr {$ky - 0.145}] \
+                [expr {$kx + max(-$out * 0.1, $out * 0.42)}] [expr {$ky + 0.145}]
+        } else {
+            kit_rect $map metal1 [expr {$kx - 0.15}] [expr {$ky - 0.6}] [expr {$kx + 0.15}] $ky
+            kit_rect $map metal2 [expr {$kx - 0.1}] [expr {$ky - 0.75}] [expr {$kx + 0.1}] $ky
         }
     }
-    for {set k 0} {$k < $nf} {incr k} {
-        set xg [expr {$ox + [lindex $dpos 0] + ($k + 0.5) * $pitch}]
-        stub $xg $yg $g
-        set out [expr {$flip ? -1 : 1}]
-        rect metal2 [expr {$xg - 0.14}] [expr {min($yg - $out * 0.145, $yg + $out * 0.45)}] \
-            [expr {$xg + 0.14}] [expr {max($yg - $out * 0.145, $yg + $out * 0.45)}]
-        set yb [expr {2 * $y0 - $yg}]
-        rect metal2 [expr {$xg - 0.14}] [expr {min($yb + $out * 0.145, $yb - $out * 0.45)}] \
-            [expr {$xg + 0.14}] [expr {max($yb + $out * 0.145, $yb - $out * 0.45)}]
+
+    # lengthen a single gate's pad away from the channel to its minimum
+    # area, and over to its via, and the bottom pad of a unit contacted at
+    # both ends
+    if {$nf == 1} {
+        set kx [expr {[lindex $dpos 0] + 0.5 * $pitch}]
+        set ky [lindex $gpos 1]
+        kit_rect $map metal2 [expr {$kx - 0.14}] [expr {$ky - 0.145}] [expr {$kx + 0.14}] [expr {$ky + 0.45}]
+        if {$shift != 0} {
+            kit_rect $map metal2 [expr {$kx + min(0, $shift) - 0.15}] [expr {$ky + 0.05}] [expr {$kx + max(0, $shift) + 0.15}] [expr {$ky + 0.45}]
+        }
+        if {!$one} {
+            set kb [expr {2 * [lindex $dpos 1] - $ky}]
+            kit_rect $map metal2 [expr {$kx - 0.14}] [expr {$kb - 0.45}] [expr {$kx + 0.14}] [expr {$kb + 0.145}]
+        }
     }
-    return [expr {$x + $x2 - $x1}]
+    set wide [expr {$turned ? $y2 - $y1 : $x2 - $x1}]
+    return [expr {$x + $wide}]
+}
+
+# Map a point of a kit cell to the unit placed by mos
+proc kit_point {map px py} {
+    lassign $map x y bb flip turned
+    return [lrange [mos_points [list p 0 $px $py ""] $x $y $bb $flip $turned] 2 3]
+}
+
+# Paint a rectangle given in the coordinates of a placed kit cell
+proc kit_rect {map layer x1 y1 x2 y2} {
+    lassign [kit_point $map $x1 $y1] ax ay
+    lassign [kit_point $map $x2 $y2] bx by
+    rect $layer [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]
+}
+
+# Map the diffusion and gate points of a kit cell to a unit placed at x,
+# centred at y
+proc mos_points {points x y bb flip turned} {
+    lassign $bb x1 y1 x2 y2
+    set placed {}
+    foreach {what k px py net} $points {
+        if {!$turned} {
+            set nx [expr {$x + $px - $x1}]
+            set ny [expr {$y + $py - ($y1 + $y2) / 2.0}]
+            if {$flip} { set ny [expr {2 * $y - $ny}] }
+        } else {
+            set base [expr {$y - ($x2 - $x1) / 2.0}]
+            if {$flip} {
+                set nx [expr {$x + $y2 - $py}]
+                set ny [expr {$base + $px - $x1}]
+            } else {
+                set nx [expr {$x + $py - $y1}]
+                set ny [expr {$base + $x2 - $px}]
+            }
+        }
+        lappend placed $what $k $nx $ny $net
+    }
+    return $placed
 }
 
 # Draw a tap strip under a row section and run it to the bus
@@ -347,7 +447,8 @@ proc mim {top x y n side slot bottom topnet} {
 # away from the bus (above puts the strip above the row)
 # Every unit has its bus-side diffusion edge on y, so that narrow units beside
 # a wide one keep short stubs.
-# Every item is drain, gate, source, w, l and fingers.
+# Every item is drain, gate, source, w, l and fingers, then optionally series
+# and turned as for mos.
 proc section {top kind items {body ""} {y 0.0} {above 0} {strap 0}} {
     global x
     if {$body eq ""} { set body [expr {$kind eq "n" ? "vss" : "vdd"}] }
@@ -355,7 +456,9 @@ proc section {top kind items {body ""} {y 0.0} {above 0} {strap 0}} {
     set type sg13_lv_${kind}mos
     set tall 0.0
     foreach item $items {
-        set tall [expr {max($tall, [lindex $item 3])}]
+        lassign $item d g s w l nf series turned
+        if {$turned eq ""} { set turned 0 }
+        set tall [expr {max($tall, [mos_height $top $type $w $l $nf $turned])}]
     }
     set ytap [expr {$above ? $y + $tall + 1.6 : $y - $tall - 1.6}]
 
@@ -363,14 +466,36 @@ proc section {top kind items {body ""} {y 0.0} {above 0} {strap 0}} {
     # A stub of their own would run beside the gate stub of the same unit
     # up to the bus, which put up to 30 fF between boost and vdd.
     set ::rail [expr {$strap ? [list $body $ytap] : {}}]
+    set columns {}
     foreach item $items {
-        lassign $item d g s w l nf
-        set yc [expr {$above ? $y + $w / 2.0 : $y - $w / 2.0}]
-        set x [expr {[mos $top $type $x $yc $w $l $nf $d $g $s] + 1.2}]
+        lassign $item d g s w l nf series turned
+        if {$series eq ""} { set series 0 }
+        if {$turned eq ""} { set turned 0 }
+        set high [mos_height $top $type $w $l $nf $turned]
+        set yc [expr {$above ? $y + $high / 2.0 : $y - $high / 2.0}]
+        set x [mos $top $type $x $yc $w $l $nf $d $g $s $series $turned]
+
+        # give a unit taller than 18 um a tap column on its right, so that
+        # no part of it is more than 20 um from a substrate or well tie
+        if {$high > 18.0} {
+            lappend columns [expr {$x + 0.8}] [expr {$above ? $y - 0.2 : $y + 0.2}]
+            set x [expr {$x + 2.1}]
+        } else {
+            set x [expr {$x + 1.2}]
+        }
     }
     set ::rail {}
     set lo [expr {min($ytap - 0.6, $y - 1.1)}]
     set hi [expr {max($ytap + 0.6, $y + 1.1)}]
+    set diff [expr {$kind eq "n" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "n" ? "psc" : "nsc"}]
+    foreach {xc yend} $columns {
+        set ya [expr {min($ytap, $yend)}]
+        set yb [expr {max($ytap, $yend)}]
+        rect $diff $xc $ya [expr {$xc + 0.5}] $yb
+        rect $cont [expr {$xc + 0.17}] [expr {$ya + 0.07}] [expr {$xc + 0.33}] [expr {$yb - 0.07}]
+        rect metal1 [expr {$xc + 0.12}] [expr {$ya + 0.02}] [expr {$xc + 0.38}] [expr {$yb - 0.02}]
+    }
     if {$kind eq "n"} {
         tap p [expr {$first - 1.5}] $x $ytap $body
     } else {
