@@ -226,3 +226,13 @@ These were met on the drawn int1 and OTA, in the kit's KLayout deck and in LVS t
 **Detector nodes across a band.** In an earlier order of the bands, detect spanned 137 µm, from the replica sinks at the left of the middle band to MPDC at its right end, and carried 31 fF. Removing the coupling capacitors of the detector, excess, replica, leak, load and cmref nets from a copy of the tt deck cut settle_us from 4.64 µs to 3.89 µs, more than removing those of the summing nodes and rp and rn (3.95 µs). The excess mirror and replica sinks now sit under the detector pairs, and MPDC between the replica and detector pairs, which took detect to 14 fF and settle_us at tt to 4.31 µs.
 
 **Port without a track in the top band.** A row order that put the common-mode sense in the middle band left vocm with no track in the top band, and Magic stopped with "can't read track(vocm)" before writing any GDS. Every port now gets a track in the top band, which a riser joins to the band that uses it.
+
+**Sinks too far from a tie.** The upright sink stacks are 21 µm tall, and with the row's tap strip on one side their far ends were more than 20 µm from a substrate tie (LU.b, 6 places). The common-mode sense units in the same section had their strip 22 µm away for the same reason. Each unit taller than 18 µm now has a tap column on its right, and upright units take a section of their own.
+
+**Inner pads of a stack.** The kit runs the gate contact of a multi-finger device along the whole finger, 0.15 µm from the diffusion pads. Inner pads widened along the channel to their minimum area came within 0.15 µm of that strip (M2.b in 80 places, M1.b in 12). They are now lengthened along the contact, away from the gate strip.
+
+**Gate stubs of short devices.** On the 0.3 µm boost devices, the kit's gate pad sat 0.1 µm across and 0.15 µm up from the drain pad (M2.b), and the gate stub ran 0.14 µm from the drain stub (M3.b). The gate contact of a channel under 0.45 µm is now raised by 0.13 µm, and its via is moved 0.1 µm over the source, which is tied to the rail and has no stub.
+
+**Gate stubs of upright units.** On the upright 0.3 µm replica mirror units the gate contact lies 0.39 µm beside the drain contact, and the two stubs ran 0.19 µm apart (M3.b, V3.b). The gate via is now at the far end of the lengthened gate pad.
+
+**Stubs of one net side by side.** A replica stub from the row above the bus landed 0.21 µm from one from the row below, which left a Metal3 notch and two Via3 too close (M3.b, V3.b), because the clearance test skipped stubs of the same net. A stub now clears every other stub except one at exactly its own position.

@@ -132,7 +132,7 @@ proc ota_sections {row} {
             set items {}
         }
 
-        # a single device as its fingers, a group by its pattern
+        # split a single device into its fingers, a group by its pattern
         if {[llength $item] == 1} {
             set pattern [lrepeat [lindex $device($item) 6] A]
         } else {

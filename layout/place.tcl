@@ -251,7 +251,7 @@ proc mos {top type x y w l nf d g s {series 0} {turned 0}} {
     set pitch [expr {[lindex $spos 0] - [lindex $dpos 0]}]
     set flip [expr {$one && $ytap > $y}]
 
-    # diffusion and gate positions in the kit cell, and their nets
+    # list the diffusion and gate positions in the kit cell with their nets
     set points {}
     for {set k 0} {$k <= $nf} {incr k} {
         if {$series} {
