@@ -10,7 +10,7 @@ The first integrator (int1) and its OTA are drawn by two Magic Tcl scripts, layo
 Floorplan
 ---------
 
-Every device terminal and every capacitor tap reaches a Metal4 track through a vertical Metal3 stub, and a track runs only over the span of its own stubs. Tracks are 1 µm apart and unshielded. An empty slot is left wherever two tracks must not run side by side, and two nets whose spans never meet can share one slot. The MOS devices are the kit's sg13_lv_nmos and sg13_lv_pmos cells, one finger to a unit. A unit is moved to the right wherever one of its stubs would meet a stub of another net.
+Every device terminal and every capacitor tap reaches a Metal4 track through a vertical Metal3 stub, and a track runs only over the span of its own stubs. Tracks are 1 µm apart and unshielded. An empty slot is left wherever two tracks must not run side by side, and two nets whose spans never meet can share one slot. The MOS devices are the kit's sg13_lv_nmos and sg13_lv_pmos cells, one finger to a unit. A unit is moved to the right wherever one of its stubs would meet another stub, except one of the same net at exactly the same place.
 
 The OTA is drawn in three bands, stacked upwards. Each band has a row of units below its bus and a row above it, and each row is split into sections of one kind with their own tap strip on the side away from the bus. Every unit has its bus-side diffusion edge on one line, and its gate contact faces the bus. Drains and sources on the row's rail are tied to the tap strip in Metal1, so they need no stubs. A net that more than one band uses is joined by one Metal3 riser, placed where it clears every stub. The bands hold, from the bottom:
 
@@ -30,7 +30,7 @@ The OTA is drawn in three bands, stacked upwards. Each band has a row of units b
      - common-mode sense, replica mirror, folding sinks, NMOS cascodes
      - sense diode, detector tails, PMOS cascodes, MPDC, replica and detector pairs, input pair
 
-A series stack (the folding sinks, the replica tails, the excess mirror's diode stack and the boost trickle) is drawn as one kit device of several fingers in one diffusion, so its inner nodes need no stub. The folding sinks and the replica mirror are turned a quarter, with their channels upright, the drain on the bus side and the source at the tap strip. Drawn flat, the twenty sink stacks of two 10 µm units would have made the sink row about 490 µm long; upright they take 85 µm. A turned unit taller than 18 µm has a tap column on its right, so that no NMOS is more than 20 µm from a substrate tie (LU.b), and turned units take a section of their own, so that the short units of the same row keep their tap strip close.
+A series stack (the folding sinks, the replica tails, the excess mirror's diode stack and the boost trickle) is drawn as one kit device of several fingers in one diffusion, so its inner nodes need no stub. The folding sinks and the replica mirror are turned a quarter, with their channels upright, the drain on the bus side and the source at the tap strip. Drawn flat, the twenty sink stacks of two 10 µm units and their dummies would have made the sink row about 490 µm long, and upright they take 85 µm. A turned unit taller than 18 µm has a tap column on its right, so that no NMOS is more than 20 µm from a substrate tie (LU.b), and turned units take a section of their own, so that the short units of the same row keep their tap strip close.
 
 The top band sits just below int1's bus. Its ports run to columns at its right edge, where int1's stubs pick them up. Each input column stands beside the output column that it feeds back from (inn beside outp), with quiet columns between the two halves. Within a band, the nets with most terminals in the lower row take the lowest tracks, the bias nets and rails go mid-bus, and a slot separates them from the signal nets and the two halves of a differential pair.
 
