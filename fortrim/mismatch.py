@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 ROW = "offset_untrimmed"
-SEED = re.compile(r"\bseed=(\d+)\b")
+SAMPLE = re.compile(r"\bsample (\d+)\b")
 
 
 class SweepError(ValueError):
@@ -22,15 +22,15 @@ def read_offsets(path, row=ROW):
         for record in csv.DictReader(handle):
             if record.get("row") != row:
                 continue
-            match = SEED.search(record.get("where") or "")
+            match = SAMPLE.search(record.get("where") or "")
             if not match:
-                raise SweepError(f"{path}: no seed in {record.get('where')!r}")
+                raise SweepError(f"{path}: no sample in {record.get('where')!r}")
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
-                raise SweepError(f"{path}: seed {match.group(1)} has no number: {record.get('value')!r}")
+                raise SweepError(f"{path}: sample {match.group(1)} has no number: {record.get('value')!r}")
             if not np.isfinite(value):
-                raise SweepError(f"{path}: seed {match.group(1)} reads {value}")
+                raise SweepError(f"{path}: sample {match.group(1)} reads {value}")
             offsets[int(match.group(1))] = value
     if not offsets:
         raise SweepError(f"{path}: no {row} values")

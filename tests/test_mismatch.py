@@ -13,9 +13,9 @@ def write(tmp_path, lines):
 
 def test_known_spread(tmp_path):
     path = write(tmp_path, [
-        "offset_untrimmed,tt seed=1,1.0,mV,schematic",
-        "offset_untrimmed,tt seed=2,-1.0,mV,schematic",
-        "offset_untrimmed,tt seed=3,3.0,mV,schematic",
+        "offset_untrimmed,tt sample 1,1.0,mV,schematic",
+        "offset_untrimmed,tt sample 2,-1.0,mV,schematic",
+        "offset_untrimmed,tt sample 3,3.0,mV,schematic",
         "tail_boost,tt,2.5,,schematic",
     ])
     summary = summarise(read_offsets(path), 3)
@@ -35,10 +35,10 @@ def test_missing_seed_is_listed():
 
 
 def test_garbled_value_fails(tmp_path):
-    path = write(tmp_path, ["offset_untrimmed,tt seed=1,nan,mV,schematic"])
+    path = write(tmp_path, ["offset_untrimmed,tt sample 1,nan,mV,schematic"])
     with pytest.raises(SweepError):
         read_offsets(path)
-    path = write(tmp_path, ["offset_untrimmed,tt seed=1,,mV,schematic"])
+    path = write(tmp_path, ["offset_untrimmed,tt sample 1,,mV,schematic"])
     with pytest.raises(SweepError):
         read_offsets(path)
 
