@@ -53,6 +53,12 @@ Xdut vdd 0 inp inn vrefp vrefn clk t0 t1 t2 t3 t4 t5 y fortrim_dsm
 * decimator input and wire
 Xwy y 0 cparasitic c=10f
 
+* restart the step after each clock edge
+* trtol = 1 alone let the slow corner stop 30 ns after a rising clock edge at 4.74 ms
+* on the repaired OTA, so edges are also taken in steps of a nanosecond or less.
+.include $ROOT/benches/edge_steps.spice
+Xsteps edge_steps start=20u period={tclk}
+
 * summing nodes and outputs start at their operating levels
 .ic v(xdut.xint1.sump)=0.45 v(xdut.xint1.sumn)=0.45 v(xdut.v1p)=0.6 v(xdut.v1n)=0.6
 + v(xdut.xint2.sump)=0.45 v(xdut.xint2.sumn)=0.45 v(xdut.v2p)=0.6 v(xdut.v2n)=0.6

@@ -16,51 +16,58 @@ fortrim_deltasigma is a trimmed, fully differential, second-order switched-capac
 
 ## Results
 
-Every figure below is from schematic simulation, made by the runs named in the last column. The slow corner is ss, 1.08 V, 0 °C with wcs passives, and the fast corner ff, 1.32 V, 70 °C with bcs passives. Rows marked "project" are the project's own limits, the others are the specification's.
+Every figure below is from schematic simulation, made by the runs named in the last column. The slow corner is ss, 1.08 V, 0 °C with wcs passives, and the fast corner ff, 1.32 V, 70 °C with bcs passives. Rows marked "project" are the project's own limits, the others are the specification's. Rows that are open stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| dc_mean_tt, dc_mean: 256-cycle mean error at half scale | 1 % FS at tt, 2 % FS at every corner | 0.00 | 0.00 | 0.00 | met | modulator_dc (G) |
-| supply_current: analog supply current | 500 nA at tt | 328.1 | (210.6, no limit) | (749.3, no limit) | met | modulator_dc (G) |
-| int1_settling: 200 mV step to 1 mV | 7 µs | 3.11 | 4.85 | 1.70 | met | int1_step (F) |
-| ota_gain, worst of two stages and phases | 50 dB | 58.7 | 59.0 | 55.9 | met | ota_ac (A) |
-| ota_phase_margin, worst | 60° | 82.2 | 82.7 | 82.0 | met | ota_ac (A) |
-| ota_cm_phase_margin, worst | 60° | 66.2 | 73.1 | 74.6 | met | ota_ac (A) |
-| bias_startup, worst of 1 µs, 1 ms, 1 s ramps | 5 nA | 9.99 | 6.71 | 18.5 | met | bias_start (A) |
-| bias_restart after brown-outs to 0.1, 0.2 and 0.3 V | 5 nA | 9.99 | 6.71 | | met | bias_start (E) |
-| bias_dip: ib1 in the 0.1 V brown-out (project) | 0.1 nA | 0.041 | 0.0038 | | met | bias_start (E) |
-| offset_untrimmed, 10 seeds at tt | ±6 mV | -5.95 to 1.26 | | | met | int1_offset (A) |
-| trim_step (project) | 0.225 to 0.275 mV | 0.261 | | | met | int1_trim (E) |
-| trim_low_end, code 0 (project) | at most -8.0 mV | -8.42 | | | met | int1_trim (E) |
-| trim_high_end, code 63 (project) | at least +7.75 mV | +8.04 | | | met | int1_trim (E) |
-| step_size (project) | 190 to 210 mV | 199.6 | 199.6 | 199.4 | met | int1_step (F) |
-| boost_delay (project) | 1 µs | 0.46 | 0.83 | 0.17 | met | int1_step (F) |
-| tail_rest_ratio (project) | 1.1 | 0.92 | 0.90 | 1.00 | met | int1_step (F) |
-| tail_boost (project) | at least 2 | 2.53 | 2.47 | 2.33 | met | int1_step (F) |
-| tail_return (project) | 1.2 | 1.01 | 1.03 | 1.00 | met | int1_step (F) |
-| startup_share (project) | 0.2 | 3e-6 | 5e-9 | 9e-4 | met | bias_start (A) |
-| ib1_error (project) | ±10 % | -0.01 | -0.005 | 0.26 | met | bias_start (A) |
-| clock_nonoverlap (project) | 10 ns | 31.0 | 44.9 | 21.6 | met | clockgen_tran (E) |
-| clock_lag (project) | 10 ns | 30.3 | 43.5 | 21.2 | met | clockgen_tran (E) |
-| clock_select (project) | 0 errors | 0 | 0 | 0 | met | clockgen_tran (E) |
-| comparator_resolve on 1 mV (project) | 100 ns | 1.13 | 2.08 | 0.76 | met | comparator_tran (E) |
-| comparator_decisions (project) | 0 errors | 0 | 0 | 0 | met | comparator_tran (E) |
+| dc_mean_tt, dc_mean: 256-cycle mean error at half scale | 1 % FS at tt, 2 % FS at every corner | 0.00 | stopped at 4.74 ms | 0.00 | slow corner not measured | modulator_dc (I) |
+| supply_current: analog supply current | 500 nA at tt | 314.8 | | (744.9, no limit) | met | modulator_dc (I) |
+| int1_settling: 200 mV step to 1 mV | 7 µs | 3.36 | 5.01 | 2.30 | met | int1_step (I) |
+| ota_gain, worst of two stages and phases | 50 dB | 65.2 | 66.1 | 58.3 | met | ota_ac (I) |
+| ota_phase_margin, worst | 60° | 81.6 | 81.6 | 82.8 | met | ota_ac (I) |
+| ota_cm_phase_margin, worst | 60° | 61.9 | 66.6 | 67.8 | met | ota_ac (I) |
+| bias_startup, worst of 1 µs, 1 ms, 1 s ramps | 5 nA | 9.99 | 6.71 | 18.5 | met | bias_start (I) |
+| bias_restart after brown-outs to 0.1, 0.2 and 0.3 V | 5 nA | 9.99 | 6.71 | 18.5 | met | bias_start (I) |
+| bias_dip: ib1 in the 0.1 V brown-out (project) | 0.1 nA | 0.042 | 0.0038 | 0.81 | open at fast | bias_start (I) |
+| offset_untrimmed, 10 fixed samples at tt | ±6 mV | -0.75 to 4.43 | | | met | int1_offset (I) |
+| offset_untrimmed, 100 samples at tt | (σ ≤ 1.5 mV design target) | mean -0.003, σ 1.43, worst +4.43 (sample 6) | | | all 100 ran | make mismatch (J) |
+| offset_nomismatch (project) | ±0.3 mV | -0.028 | | | met | int1_offset (I) |
+| int1_noise: in 250 Hz, both phases, estimate from .noise (project) | 40 µV at slow | | 45.9 | | open | int1_noise (I) |
+| rhigh_noise: share of the rhigh resistors (project) | at least 1 nV | | 106.7 | | met | int1_noise (I) |
+| ota_cm_error at 0.27 V differential output (project) | ±20 mV | 82.7 to 85.6 | -375 to 52.1 | -114.6 to -44.3 | open | ota_cm (I) |
+| trim_step (project) | 0.225 to 0.275 mV | 0.262 | | | met | int1_trim (I) |
+| trim_low_end, code 0 (project) | at most -8.0 mV | -8.40 | | | met | int1_trim (I) |
+| trim_high_end, code 63 (project) | at least +7.75 mV | +8.08 | | | met | int1_trim (I) |
+| step_size (project) | 190 to 210 mV | 199.8 | 199.8 | 199.5 | met | int1_step (I) |
+| boost_delay (project) | 1 µs | 0.29 | 0.64 | 0.15 | met | int1_step (I) |
+| tail_rest_ratio, over 5 ib1 (project) | 1.1 | 1.045 | 1.041 | 1.091 | met | int1_step (I) |
+| tail_rest_ratio_mismatch, 10 samples (project) | 1.1 | 0.92 to 1.12 | | 0.97 to 1.14 | open | int1_step (I) |
+| tail_boost (project) | at least 2 | 4.05 | 3.87 | 2.78 | met | int1_step (I) |
+| tail_return (project) | 1.2 | 1.00 | 0.99 | 1.00 | met | int1_step (I) |
+| startup_share (project) | 0.2 | 3e-6 | 5e-9 | 9e-4 | met | bias_start (I) |
+| ib1_error (project) | ±10 % | -0.008 | -0.005 | 0.26 | met | bias_start (I) |
+| clock_nonoverlap (project) | 10 ns | 31.0 | 44.9 | 21.7 | met | clockgen_tran (I) |
+| clock_lag (project) | 10 ns | 30.4 | 43.5 | 21.2 | met | clockgen_tran (I) |
+| clock_select (project) | 0 errors | 0 | 0 | 0 | met | clockgen_tran (I) |
+| comparator_resolve on 1 mV (project) | 100 ns | 1.13 | 2.08 | 0.76 | met | comparator_tran (I) |
+| comparator_decisions (project) | 0 errors | 0 | 0 | 0 | met | comparator_tran (I) |
 
-Run A is `signoff run signoff/fortrim.toml` on commit 78e7e30, and run D the whole of CI on commit 04ef9d7, both on the first build's benches. Runs E and F are `signoff sim signoff/fortrim.toml BENCH --corner C` on the present cells. Run E covers bias_start at tt (ib1 9.99 nA, bias_dip 0.041 nA) and at the slow corner with the 0.1 V brown-out (commit 21e6664), clockgen_tran and comparator_tran at every corner with the counted loads (commit 4a219ae, before the edge breakpoints, which moved the tt non-overlap by 0.08 ns), and int1_trim at tt (commit 00b3d83, whose cells differ from the present ones only in the estimated wire loads). Run F is int1_step at every corner on commit b141f83. Run G is modulator_dc at each corner on commit b141f83 (the 320-cycle deck at trtol = 1), each corner run by `signoff sim` in its own copy of the tree: all 320 cycles ran through with a bitstream mean of exactly 0.5 at every corner, the same figures as run D. The bias_restart figures at the fast corner and at the 0.2 V and 0.3 V depths were not rerun after the brown-out change, so those cells are left empty. The offset spread of ten seeds is wider than the plan's 2 mV sigma for the OTA, and sample 1 sits 0.05 mV inside the limit. The OTA repairs of the design review (R20 to R22), which are meant to narrow that spread, are not in this build.
+Run I is the whole of CI (`bash .ci/run` in a clean clone, with an empty HOME) on commit c7c1e43, which holds the repaired OTA: folding sinks of stacked bias units (240 µm² each), a boost that carries no current at rest, and detector and replica pairs of identical units. Run J is `signoff sim signoff/fortrim.toml int1_offset --corner tt --samples 100` on the same commit, summarised by fortrim/mismatch.py. In run I, modulator_dc at the slow corner stopped with 'timestep too small' at 4.739 ms, 30 ns after a rising clock edge, so dc_mean has no slow figure from it and CI failed. The deck now also takes the clock-edge breakpoints (benches/edge_steps.spice) beside trtol = 1. The earlier build's modulator ran all 320 cycles at the slow corner with a bitstream mean of exactly 0.5 and 210.6 nA (run G, commit b141f83, the OTA before the repairs).
 
-The first integrator and its OTA are drawn (layout/int1.tcl and layout/ota.tcl, `make layout`), and a run of their drawn configurations on commit 45816f8 passed drc, lvs and pex, with ota_gain on the extracted OTA from 56.0 to 59.5 dB. That run needed the schematics without their estimated wire loads, which the models configuration still simulates, and on the extraction int1 settles in 7.23 µs at tt and 7.60 µs at the slow corner, over the 7 µs limit, because each summing node carries about 190 fF of bus wiring. So the drawn configurations have no layout key yet, and no extracted figure is claimed here. doc/layout.rst describes the drawing.
+The first integrator and its OTA are drawn with the repaired sizes (layout/int1.tcl and layout/ota.tcl, `make layout`). In a scratch copy without the schematic's estimated wire loads, they passed drc, lvs and pex, the extracted int1 settled in 4.96 µs at tt, 6.74 µs at the slow corner and 3.17 µs at the fast corner, and the extracted OTA met ota_gain (worst 58.4 dB) but read a common-mode phase margin of 55.2° at tt, under 60°. So the drawn configurations have no layout key yet, and no extracted figure is claimed in the table. doc/layout.rst describes the drawing and its runs.
 
 ## Run time
 
 The budgets are CPU time on one thread: modulator_dc at most 40 minutes a corner, int1_offset at most 90 s a seed, int1_step at most 3 minutes a corner, and the whole of CI under 75 minutes of wall time on 8 cores. .ci/run prints each bench's CPU time from the ngspice logs (fortrim/runtimes.py) and the run's wall and CPU time at its end.
 
-| Bench | Budget | Best time | Run |
+| Bench | Budget | Time | Run |
 |---|---|---|---|
-| modulator_dc, a corner | 40 min | 62 min (320 cycles at trtol = 1); 83 to 84 min in run G, with about 15 runs sharing 8 cores | D, G |
-| int1_offset, a seed | 90 s | 123 to 127 s (seeds 1 to 3, tt) | signoff sim on commit 3acfb7d, loaded machine |
-| int1_step, a corner | 3 min | 2.0 to 2.3 min (tt, slow, fast) | signoff sim on commit 3acfb7d, loaded machine |
+| whole of CI | 75 min wall on 8 cores | 59 min wall, 215 CPU min | I |
+| modulator_dc, a corner | 40 min | 58 to 59 min (the slow corner stopped at 4.74 of 5.02 ms) | I |
+| int1_offset, a seed | 90 s | 109 s on average (11 runs, 20.0 CPU min), worst 118 s | I |
+| int1_step, a corner | 3 min | 1.7 min on average (23 runs), worst 2.0 min | I |
 
-modulator_dc is still over its budget. A shorter deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) cut the Newton iterations from about 3,700 to 3,030 a cycle and the cycles from 320 to 296, which extrapolates to about 46 minutes a corner on the machine of run D, but in the whole of CI it stopped with 'timestep too small' at tt and at the slow corner (doc/failures.rst), so the deck is back at 320 cycles and trtol = 1. Those stops come from a runaway Newton iterate that ngspice retries from once it has reached NaN, and no deck option can guard against it (doc/failures.rst). In a 645 µs run at tt the deck at the default trtol, with the runaway reset by a diagnostic library, took 21 % less CPU time than at trtol = 1, a saving that needs that guard in ngspice itself. About 89 % of its time is the PSP model's evaluation. int1_offset and int1_step were cut from about 380 s and 210 s by a 120 µs hold, an offset fitted over cycles 4 to 8 and the comparator left out of their chains. int1_offset still misses its 90 s, because stopping at cycle 6 would move seed 2 by 0.036 mV against the 0.05 mV that the shortened bench may differ from the first one. In run F, with the machine loaded by 15 ngspice runs on 8 cores, int1_step took 246 to 262 s a corner. The whole of CI has not been run on the present commit, so its wall and CPU times are not recorded yet. On commit 00b3d83 it was stopped after 25 minutes, once modulator_dc had stopped at tt and at the slow corner. int1_trim prints the analysis time of each of its two runs, and the run-time report takes the last, so it shows about half of that bench's CPU time.
+modulator_dc and int1_offset are still over their budgets. The attempts so far are recorded in doc/failures.rst: a shorter modulator deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) that stopped in CI, a 100 ns breakpoint span, vntol and chgtol settings that gave no gain, and the default trtol, which saves 21 % of the modulator's CPU time but only with a guard against the runaway Newton iterate inside ngspice (tools/newton_reset.c, a diagnostic that CI does not use). About 89 % of the modulator's time is the PSP model's evaluation. int1_offset misses its 90 s, because stopping at cycle 6 would move seed 2 by 0.036 mV against the 0.05 mV that the shortened bench may differ from the first one. int1_trim prints the analysis time of each of its two runs, and the run-time report takes the last, so it shows about half of that bench's CPU time.
 
 ## Commands
 
@@ -97,7 +104,7 @@ The start-up reads the core's PMOS gate through a sense copy against a leaker. W
 |---|---|
 | Circuits, one block a file | cells/ |
 | Benches (plain ngspice decks) | benches/ |
-| Bitstream mean, run-time report and mismatch summary | fortrim/ |
+| Bitstream mean, noise estimate, run-time report and mismatch summary | fortrim/ |
 | Magic layout scripts and their picture renderer | layout/, doc/layout.rst |
 | Sign-off configurations, locked limits and the pending list | signoff/ |
 | Design review findings | doc/design_review.rst |
@@ -108,4 +115,4 @@ The start-up reads the core's PMOS gate through a sense copy against a leaker. W
 
 ## Not built yet
 
-The real-number SystemVerilog model, the trim search and the sinc3 decimator with its flow are not built. The OTA repairs of the design review (R20 to R22), the noise bench int1_noise and the 100-seed mismatch sweep are not in this build. The drawn int1 and OTA are not yet judged in CI. Their rows and items stand in signoff/pending with their reasons, and no figure is given for them here.
+The real-number SystemVerilog model, the trim search and the sinc3 decimator with its flow are not built. The wide-range common-mode sense, the longer common-mode-controlled loads and a guard against the simulator's runaway iterate are not in this build, and the drawn int1 and OTA are not yet judged in CI. Their rows and items stand in signoff/pending with their reasons.
