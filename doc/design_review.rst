@@ -110,7 +110,7 @@ The plan was reviewed before design work against the specification, by hand calc
      - The folding sinks carry 5 ib against about 2.75 ib in each input device, so their mismatch and noise reach the input about 1.8 times larger; σ of the untrimmed offset measured 2.3 mV over 17 seeds, and noise left 0.5 to 2 dB on the 68 dB row
      - serious
      - Sinks of 240 µm² as ten stacks of two bias units, boost devices without current at rest (the boost node is held at vdd), σ ≤ 1.5 mV over 100 seeds as the design target. The common-mode-controlled loads stay at 2 µm, because 4 µm cut the common-mode phase margin of stage 2 to 52 degrees. On the schematic at tt the ten fixed seeds read -0.75 to +4.43 mV (mean 1.00 mV, σ 1.43 mV) and the mismatch-free offset -0.03 mV
-     - offset_untrimmed on 10 seeds and the project row offset_nomismatch (at most 0.3 mV, tt). The 100-seed `make mismatch` and the .noise bench int1_noise are not run or built yet (listed in signoff/pending)
+     - offset_untrimmed on 10 seeds, the project row offset_nomismatch (at most 0.3 mV, tt), and the 100-sample `make mismatch` (mean -0.003 mV, σ 1.43 mV, worst +4.43 mV, schematic). The .noise bench int1_noise reads 45.9 µV at the slow corner against 40 µV, so that row is listed in signoff/pending
    * - R21
      - The common-mode sense pairs have a linear range near ±35 mV, while int1's outputs swing ±136 mV a side at the -6 dBFS peak, so the output common mode can move by about 57 mV
      - moderate
@@ -150,4 +150,4 @@ The plan was reviewed before design work against the specification, by hand calc
      - The benches stopped with 'timestep too small' at clock edges on seeds and inputs they had not met, because a PSP Newton iterate ran away and the model returned NaN
      - serious
      - Cause found: the PSP devices have no voltage limiting, so a Newton iterate can run away, and once it reaches NaN ngspice retries every shorter step from it. Resetting the runaway iterate to the last accepted solution (tools/newton_reset.c, a diagnostic) took every stop case through, but no deck option can do this, so the guard needs ngspice itself. modulator_dc keeps trtol = 1 and the other clocked benches keep the edge breakpoints
-     - the stop cases of doc/failures.rst, rerun with the reset; the 100-seed `make mismatch` not run; not closed
+     - the stop cases of doc/failures.rst, rerun with the reset; all 100 samples of `make mismatch` ran through; modulator_dc at the slow corner stopped once more in CI on the repaired OTA and now also takes the edge breakpoints; not closed
