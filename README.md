@@ -20,8 +20,8 @@ Every figure below is from schematic simulation, made by the runs named in the l
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| dc_mean_tt, dc_mean: 256-cycle mean error at half scale | 1 % FS at tt, 2 % FS at every corner | 0.00 | stopped at 4.74 ms | 0.00 | slow corner not measured | modulator_dc (I) |
-| supply_current: analog supply current | 500 nA at tt | 314.8 | | (744.9, no limit) | met | modulator_dc (I) |
+| dc_mean_tt, dc_mean: 256-cycle mean error at half scale | 1 % FS at tt, 2 % FS at every corner | 0.00 | 0.78 | 0.00 | met | modulator_dc (K) |
+| supply_current: analog supply current | 500 nA at tt | 314.8 | (203.0, no limit) | (744.9, no limit) | met | modulator_dc (K) |
 | int1_settling: 200 mV step to 1 mV | 7 µs | 3.36 | 5.01 | 2.30 | met | int1_step (I) |
 | ota_gain, worst of two stages and phases | 50 dB | 65.2 | 66.1 | 58.3 | met | ota_ac (I) |
 | ota_phase_margin, worst | 60° | 81.6 | 81.6 | 82.8 | met | ota_ac (I) |
@@ -52,7 +52,7 @@ Every figure below is from schematic simulation, made by the runs named in the l
 | comparator_resolve on 1 mV (project) | 100 ns | 1.13 | 2.08 | 0.76 | met | comparator_tran (I) |
 | comparator_decisions (project) | 0 errors | 0 | 0 | 0 | met | comparator_tran (I) |
 
-Run I is the whole of CI (`bash .ci/run` in a clean clone, with an empty HOME) on commit c7c1e43, which holds the repaired OTA: folding sinks of stacked bias units (240 µm² each), a boost that carries no current at rest, and detector and replica pairs of identical units. Run J is `signoff sim signoff/fortrim.toml int1_offset --corner tt --samples 100` on the same commit, summarised by fortrim/mismatch.py. In run I, modulator_dc at the slow corner stopped with 'timestep too small' at 4.739 ms, 30 ns after a rising clock edge, so dc_mean has no slow figure from it and CI failed. The deck now also takes the clock-edge breakpoints (benches/edge_steps.spice) beside trtol = 1. The earlier build's modulator ran all 320 cycles at the slow corner with a bitstream mean of exactly 0.5 and 210.6 nA (run G, commit b141f83, the OTA before the repairs).
+Run I is the whole of CI (`bash .ci/run` in a clean clone, with an empty HOME) on commit c7c1e43, which holds the repaired OTA: folding sinks of stacked bias units (240 µm² each), a boost that carries no current at rest, and detector and replica pairs of identical units. Run J is `signoff sim signoff/fortrim.toml int1_offset --corner tt --samples 100` on the same commit, summarised by fortrim/mismatch.py. In run I, modulator_dc at the slow corner stopped with 'timestep too small' at 4.739 ms, 30 ns after a rising clock edge, and CI failed. The deck now also takes the clock-edge breakpoints (benches/edge_steps.spice) beside trtol = 1. Run K is the whole of CI in a clean clone on commit 6545bf5, which holds that deck and the same cells: every configuration ended in SIGNOFF OPEN, and modulator_dc ran all 320 cycles at every corner, with a mean error of 0.00 % FS at tt and at the fast corner and 0.78 % FS (one step of 2/256) at the slow corner. The other rows of run K read as in run I.
 
 The first integrator and its OTA are drawn with the repaired sizes (layout/int1.tcl and layout/ota.tcl, `make layout`). In a scratch copy without the schematic's estimated wire loads, they passed drc, lvs and pex, the extracted int1 settled in 4.96 µs at tt, 6.74 µs at the slow corner and 3.17 µs at the fast corner, and the extracted OTA met ota_gain (worst 58.4 dB) but read a common-mode phase margin of 55.2° at tt, under 60°. So the drawn configurations have no layout key yet, and no extracted figure is claimed in the table. doc/layout.rst describes the drawing and its runs.
 
@@ -62,12 +62,12 @@ The budgets are CPU time on one thread: modulator_dc at most 40 minutes a corner
 
 | Bench | Budget | Time | Run |
 |---|---|---|---|
-| whole of CI | 75 min wall on 8 cores | 59 min wall, 215 CPU min | I |
-| modulator_dc, a corner | 40 min | 58 to 59 min (the slow corner stopped at 4.74 of 5.02 ms) | I |
-| int1_offset, a seed | 90 s | 109 s on average (11 runs, 20.0 CPU min), worst 118 s | I |
-| int1_step, a corner | 3 min | 1.7 min on average (23 runs), worst 2.0 min | I |
+| whole of CI | 75 min wall on 8 cores | 60 min wall, 226 CPU min (run K); 59 min, 215 CPU min (run I, with the mismatch sweep beside it) | K, I |
+| modulator_dc, a corner | 40 min | 60.6 min at worst, 180.4 min for the three corners | K |
+| int1_offset, a seed | 90 s | 72 s on average (11 runs, 13.2 CPU min), worst 76 s; 109 s on average in run I | K, I |
+| int1_step, a corner | 3 min | 1.1 min on average (23 runs), worst 1.2 min | K |
 
-modulator_dc and int1_offset are still over their budgets. The attempts so far are recorded in doc/failures.rst: a shorter modulator deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) that stopped in CI, a 100 ns breakpoint span, vntol and chgtol settings that gave no gain, and the default trtol, which saves 21 % of the modulator's CPU time but only with a guard against the runaway Newton iterate inside ngspice (tools/newton_reset.c, a diagnostic that CI does not use). About 89 % of the modulator's time is the PSP model's evaluation. int1_offset misses its 90 s, because stopping at cycle 6 would move seed 2 by 0.036 mV against the 0.05 mV that the shortened bench may differ from the first one. int1_trim prints the analysis time of each of its two runs, and the run-time report takes the last, so it shows about half of that bench's CPU time.
+modulator_dc is still over its budget, and int1_offset met its own only in run K, with no other work on the machine; in run I, beside the 100-sample sweep, it took 109 s a seed. The attempts so far are recorded in doc/failures.rst: a shorter modulator deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) that stopped in CI, a 100 ns breakpoint span, vntol and chgtol settings that gave no gain, and the default trtol, which saves 21 % of the modulator's CPU time but only with a guard against the runaway Newton iterate inside ngspice (tools/newton_reset.c, a diagnostic that CI does not use). About 89 % of the modulator's time is the PSP model's evaluation. int1_offset misses its 90 s, because stopping at cycle 6 would move seed 2 by 0.036 mV against the 0.05 mV that the shortened bench may differ from the first one. int1_trim prints the analysis time of each of its two runs, and the run-time report takes the last, so it shows about half of that bench's CPU time.
 
 ## Commands
 
