@@ -154,7 +154,7 @@ The reset is a diagnostic and no guard. signoff runs ngspice with its own header
 
 With such a guard, modulator_dc could drop trtol = 1. Over 645 µs at tt, vin = 0.2 V, the deck with trtol = 1 took 301 s, 147,364 iterations and 42,313 points for 328.15 nA, and the deck at the default trtol with the reset took 237 s, 122,404 iterations and 25,559 points for 327.99 nA. Both held 19 ones in the 24 decisions of cycles 16 to 39, in a different order, while the loop is still settling.
 
-**Stop at the slow corner on the repaired OTA.** In the whole of CI on commit c7c1e43, modulator_dc with trtol = 1 ran through at tt and at the fast corner (mean error 0.00 % FS, 314.8 nA and 744.9 nA) but stopped at the slow corner with 'timestep too small' at 4.739 ms, 30 ns after a rising clock edge, naming inp. It is the runaway iterate described above, which no deck option removes. The deck now takes the clock-edge breakpoints beside trtol = 1, so every edge is taken in steps of a nanosecond or less. A 100 µs run at tt took 64 s of CPU with them. Whether the slow corner runs through is shown only by the next run of the whole deck.
+**Stop at the slow corner on the repaired OTA.** In the whole of CI on commit c7c1e43, modulator_dc with trtol = 1 ran through at tt and at the fast corner (mean error 0.00 % FS, 314.8 nA and 744.9 nA) but stopped at the slow corner with 'timestep too small' at 4.739 ms, 30 ns after a rising clock edge, naming inp. It is the runaway iterate described above, which no deck option removes. The deck now takes the clock-edge breakpoints beside trtol = 1, so every edge is taken in steps of a nanosecond or less. A 100 µs run at tt took 64 s of CPU with them. In the whole of CI on commit 6545bf5 all three corners then ran the 320 cycles through (0.78 % FS at the slow corner, 0.00 % FS at tt and fast). The cause is not removed, so another input or seed can still stop.
 
 **Benches over their run-time budget.** int1_offset and int1_step carried the whole chain through a 200 µs hold at a 50 ns largest step, and modulator_dc ran 64 settling cycles at trtol = 1. The hold is now 120 µs, because at the slow corner the OTA tail and output common mode settle about 100 µs after the supply ramp (ib1 within 0.2 % by 40 µs). int1_offset fits a line to v1 at the end of phase 2 in cycles 4, 6 and 8 at a 200 ns largest step. The first cycles after the hold add a drift that decays with about 3.5 cycles, so cycle 2 is left out. int1_step kicks in cycles 4 and 5. Neither bench holds the comparator, whose decision the bench drives. modulator_dc settles for 40 cycles at a 300 ns largest step. CPU times on one thread, schematic, on a shared machine:
 
