@@ -8,13 +8,8 @@ Vcmi vcmi 0 0.45
 Vocm vocm 0 0.6 AC 0
 
 * Bias cell, one output to the OTA and the other to its own diode
-Xbias vdd 0 ib1 ib2 bias
-R1ota ib1 ib {stage==1 ? 1 : 1e15}
-R1own ib1 ib1d {stage==1 ? 1e15 : 1}
-R2ota ib2 ib {stage==2 ? 1 : 1e15}
-R2own ib2 ib2d {stage==2 ? 1e15 : 1}
-XMD1 ib1d ib1d 0 0 sg13_lv_nmos w=1.2u l=10u ng=1
-XMD2 ib2d ib2d 0 0 sg13_lv_nmos w=1.2u l=10u ng=1
+.include $ROOT/benches/stage_bias.spice
+Xsb vdd ib stage_bias stage={stage}
 
 Xdut vddota 0 inp inn outp outn vocm ib ota
 
@@ -87,8 +82,8 @@ let tdb = db(t)
 let tph = 180/pi*cph(t)
 meas ac fc when tdb=0 fall=1
 meas ac phc find tph at=fc
-* Wrap the margin into -180 to 180 degrees, because cph starts from the phase
-* at 1 Hz, which sits near -180 degrees once the common-mode integrator acts.
+* Wrap the margin into -180 to 180 degrees, because cph unwraps from the phase at
+* 1 Hz, and a loop that starts near -180 degrees there reads a turn high.
 let pm_deg = 180 + phc
 let pm_deg = pm_deg - 360*floor((pm_deg + 180)/360)
 echo "pm_deg = $&pm_deg"

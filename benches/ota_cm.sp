@@ -8,13 +8,8 @@ Vcmi vcmi 0 0.45
 Vocm vocm 0 0.6
 
 * Bias cell, one output to the OTA and the other to its own diode
-Xbias vdd 0 ib1 ib2 bias
-R1ota ib1 ib {stage==1 ? 1 : 1e15}
-R1own ib1 ib1d {stage==1 ? 1e15 : 1}
-R2ota ib2 ib {stage==2 ? 1 : 1e15}
-R2own ib2 ib2d {stage==2 ? 1e15 : 1}
-XMD1 ib1d ib1d 0 0 sg13_lv_nmos w=1.2u l=10u ng=1
-XMD2 ib2d ib2d 0 0 sg13_lv_nmos w=1.2u l=10u ng=1
+.include $ROOT/benches/stage_bias.spice
+Xsb vdd ib stage_bias stage={stage}
 
 Xdut vddota 0 inp inn outp outn vocm ib ota
 

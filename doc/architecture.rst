@@ -26,7 +26,7 @@ Each output is still compared with vocm by one NMOS pair in deep weak inversion,
 OTA offset and boost
 --------------------
 
-Each folding sink is ten stacks of two bias units (1.2 µm by 10 µm) in parallel, 5 ib on 240 µm², so the ratio is still set by count and the sinks no longer dominate the offset. The common-mode-controlled loads stay at 2 µm, each four times the width of the 0.75 µm by 2 µm sense diode (XMPCM), and carry about 3.4 times its current at tt. At 4 µm the extra gate area on cmref cut the common-mode phase margin of stage 2 in phase 1 to 52 degrees.
+Each folding sink is ten stacks of two bias units (1.2 µm by 10 µm) in parallel, 5 ib on 240 µm², so the ratio is still set by count and the sinks no longer dominate the offset. The common-mode-controlled loads stay at 2 µm, each three units of the 1 µm by 2 µm sense diode (XMPCM), so each carries three times its current. At 4 µm the extra gate area on cmref cut the common-mode phase margin of stage 2 in phase 1 to 52 degrees.
 
 The boost devices carry no current at rest, so the resting tail is the 5 ib of the tail mirror alone and no longer the 6 ib of the plan. int1_step therefore divides the resting tail by 5 times ib1 for tail_rest_ratio. The boost node is held at vdd by a pull-up of about 0.4 ib, and a kick must outrun it before the boost diode conducts. The boost mirror keeps a standing current only in the excess node, where a stack of eight pull-up units gives a trickle of a sixteenth of that pull-up, and the excess mirror (gain 8) turns it into half of it. The rectifier between the detector and the excess node is 1 µm by 0.5 µm, so the detector node need not climb far before the excess flows.
 
