@@ -5,7 +5,7 @@ RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help test unit layout signoff sim-tt mismatch clean
+.PHONY: help test unit layout signoff sim-tt mismatch sndr-sweep trim trim-curve step-waves plots decimator decimator-flow clean
 
 help: ## List the targets
 	@grep -E '^[a-z-]+:.*## ' Makefile | sed 's/:.*## /\t/'
@@ -25,7 +25,7 @@ layout: ## Draw the first integrator and its OTA in Magic, GDS in build/layout
 
 # The configurations run side by side, because the modulator's three long runs
 # leave cores idle that the other configurations can use.
-signoff: ## Run signoff on every configuration in signoff/
+signoff: layout ## Run signoff on every configuration in signoff/
 	@mkdir -p build/logs
 	@pids=""; for config in $(RUNS); do \
 	  echo "signoff run $$config"; \
@@ -43,6 +43,56 @@ sim-tt: ## Run the whole modulator at the typical corner
 mismatch: ## Run the untrimmed offset over 100 seeds at the typical corner
 	-signoff sim signoff/fortrim.toml int1_offset --corner tt --samples 100
 	python3 -m fortrim.mismatch build/signoff/fortrim.sim.int1_offset/spec/values.csv 100
+
+decimator: ## Run the decimator testbench around the modulator model
+	bash benches/decimator_tb.sh
+
+decimator-flow: ## Take the decimator through the stock flow, results in build/decimator_flow
+	rm -rf build/decimator_flow
+	bash flow/run_flow.sh
+
+# The sweep runs the block decks at each corner through model_sndr, then the model
+# at every level on the same parameters.
+SNDR_CONFIG ?= signoff/fortrim.toml
+SNDR_FLAGS ?=
+sndr-sweep: ## Run the model from -80 dBFS to 0 dBFS at tt and slow, CSV in build/sndr_sweep.csv
+	@mkdir -p build/waves
+	for corner in tt slow; do \
+	  MODEL_SNDR_SWEEP=$(CURDIR)/build/sndr_sweep_$$corner.csv \
+	  MODEL_SNDR_BITS=$(CURDIR)/build/waves/model_bits_$$corner.txt \
+	    signoff sim $(SNDR_CONFIG) model_sndr --corner $$corner $(SNDR_FLAGS) || exit 1; \
+	done
+	{ head -n 1 build/sndr_sweep_tt.csv; tail -q -n +2 build/sndr_sweep_tt.csv build/sndr_sweep_slow.csv; } \
+	  > build/sndr_sweep.csv
+	@cat build/sndr_sweep.csv
+
+# The curve is no row of the specification, so its bench joins a copy of the
+# models configuration in build/ and stays out of signoff run.
+trim-curve: ## Run int1's offset at nine trim codes, extracted, at tt without mismatch, in build/trim_curve
+	@mkdir -p build
+	{ cat signoff/fortrim.toml; printf '%s\n' '' '[[bench]]' 'name = "trim_curve"' \
+	  'command = "python3 -m fortrim.trim_curve"' 'cell = ["int1", "ota", "bias", "refdiv", "clockgen"]' \
+	  'minutes = 30'; } > build/trim_curve.toml
+	signoff sim build/trim_curve.toml trim_curve --corner tt --samples 0 -j 1 --out build/trim_curve
+
+step-waves: ## Run int1_step at the slow corner with its waves in build/waves, run in build/plot_step_slow
+	@mkdir -p build/waves
+	INT1_STEP_WAVES=$(CURDIR)/build/waves/int1_step_slow.txt \
+	  signoff sim signoff/fortrim.toml int1_step --corner slow --samples 0 -j 1 --out build/plot_step_slow
+
+# The runs go one after another, because sndr-sweep and trim-curve each take two cores.
+plots: ## Make the datasheet plots in doc/ from their runs
+	$(MAKE) layout
+	$(MAKE) sndr-sweep
+	$(MAKE) trim-curve
+	$(MAKE) step-waves
+	python3 -m fortrim.plots spectrum
+	python3 -m fortrim.plots sndr-level
+	python3 -m fortrim.plots trim-curve
+	python3 -m fortrim.plots settling
+
+trim: ## Run the trim search over the 10 fixed seeds at the typical corner
+	signoff sim signoff/fortrim.toml trim_search --corner tt --samples 10
 
 clean: ## Remove the build folder
 	rm -rf build

@@ -71,7 +71,9 @@ Xsteps edge_steps start={thold} period={tclk}
 + v(xload.sump)=0.45 v(xload.sumn)=0.45 v(v2p)=0.6 v(v2n)=0.6
 
 .control
-save v1p v1n i(vib) @n.xdut.xota.xmpt.nsg13_lv_pmos[ids] @n.xdut.xota.xmptb.nsg13_lv_pmos[ids]
+* The tail devices are found in the netlist by their terminals (fortrim/int1_step.py),
+* because the extraction renumbers them.
+save v1p v1n i(vib) %tail_probes%
 * keep these equal to the netlist's parameters
 let thold = 120u
 let tclk = 15.625u
@@ -81,8 +83,11 @@ tran 50n $&tstop 0 50n uic
 rusage time traniter tranpoints
 
 let vd = v(v1p) - v(v1n)
-let tail = abs(@n.xdut.xota.xmpt.nsg13_lv_pmos[ids] + @n.xdut.xota.xmptb.nsg13_lv_pmos[ids])
+let mirror = %tail_mirror%
+let boost = %tail_boost%
+let tail = mirror + boost
 let ib = i(vib)
+%waves%
 
 * resting tail, clock held in phase 1
 * The tail mirror is five units of the PMOS bias unit, and no boost flows at rest.
@@ -90,7 +95,9 @@ let r0 = thold - 20u
 let r1 = thold - 1u
 meas tran irest avg tail from=$&r0 to=$&r1
 meas tran ibrest avg ib from=$&r0 to=$&r1
+meas tran iboostrest avg boost from=$&r0 to=$&r1
 let tail_rest_ratio = irest/(5*ibrest)
+let boost_rest_share = iboostrest/irest
 
 * rising step in the phase 2 of cycle 4, falling step in cycle 5
 let kr = thold + 4*tclk
@@ -134,5 +141,6 @@ echo "boost_delay_us = $&boost_delay_us"
 echo "tail_rest_ratio = $&tail_rest_ratio"
 echo "tail_boost = $&tail_boost"
 echo "tail_return = $&tail_return"
+echo "boost_rest_share = $&boost_rest_share"
 .endc
 .end

@@ -64,11 +64,17 @@ Xsteps edge_steps start=20u period={tclk}
 + v(xdut.xint2.sump)=0.45 v(xdut.xint2.sumn)=0.45 v(xdut.v2p)=0.6 v(xdut.v2n)=0.6
 
 .control
-save v(y) i(vdd)
+save v(y) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 * 64 settling cycles then 256 measured ones, clock from 20 us
 echo "running 320 cycles"
 tran 100n 5.02m 0 100n uic
 rusage time traniter tranpoints
+* integrator outputs at the end of phase 2 before the decision of cycle 64, where
+* the model starts
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let v2 = v(xdut.v2p) - v(xdut.v2n)
+meas tran v1_start_v find v1 at=1.0199m
+meas tran v2_start_v find v2 at=1.0199m
 * analog current over the 256 measured cycles; references and inputs have their own sources
 meas tran isup avg i(vdd) from=1.02m to=5.02m
 let supply = -1e9*isup

@@ -75,8 +75,8 @@ XCfn14 sumn outn cap_cmim w=5.72u l=5.72u
 XCfn15 sumn outn cap_cmim w=5.72u l=5.72u
 
 * trim coupling and node T reset
-XCap rp tp cap_cmim w=3.6u l=3.6u  ; Ca 20 fF keeps the array off the summing node
-XCan rn tn cap_cmim w=3.6u l=3.6u
+XCap rp tp cap_cmim w=3.86u l=3.86u  ; Ca 23 fF keeps the array off the summing node, and sets the extracted step near 0.26 mV
+XCan rn tn cap_cmim w=3.86u l=3.86u
 XNtr_p vcmi p1 tp vss sg13_lv_nmos w=0.3u l=0.5u
 XPtr_p vcmi p1b tp vdd sg13_lv_pmos w=0.3u l=0.5u
 XNtr_n vcmi p1 tn vss sg13_lv_nmos w=0.3u l=0.5u
@@ -294,19 +294,4 @@ XCtn5_31 tn bn5 cap_cmim w=1.14u l=1.15u
 XCtpf tp tbp cap_cmim w=1.14u l=1.15u  ; fixed unit sets zero at code 32
 XCtnf tn tan cap_cmim w=1.14u l=1.15u
 
-* estimated wire loads
-Xw_sump sump vss cparasitic c=5f
-Xw_sumn sumn vss cparasitic c=5f
-Xw_rp rp vss cparasitic c=4f
-Xw_rn rn vss cparasitic c=4f
-Xw_lp lp vss cparasitic c=4f
-Xw_ln ln vss cparasitic c=4f
-Xw_tp tp vss cparasitic c=6f
-Xw_tn tn vss cparasitic c=6f
-Xw_outp outp vss cparasitic c=10f
-Xw_outn outn vss cparasitic c=10f
-Xw_tap tap vss cparasitic c=8f
-Xw_tbp tbp vss cparasitic c=8f
-Xw_tan tan vss cparasitic c=8f
-Xw_tbn tbn vss cparasitic c=8f
 .ends int1

@@ -68,8 +68,8 @@ XMNSN8A foldn ib snn8 vss sg13_lv_nmos w=1.2u l=10u ng=1
 XMNSN8B snn8 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
 XMNSN9A foldn ib snn9 vss sg13_lv_nmos w=1.2u l=10u ng=1
 XMNSN9B snn9 ib vss vss sg13_lv_nmos w=1.2u l=10u ng=1
-XMNBP foldp boostn vss vss sg13_lv_nmos w=3u l=1u ng=6  ; six boost units, half the tail boost plus the load boost
-XMNBN foldn boostn vss vss sg13_lv_nmos w=3u l=1u ng=6
+XMNBP foldp boostn vss vss sg13_lv_nmos w=3u l=0.13u ng=6  ; six boost units, half the tail boost plus the load boost, short so their Vth holds the rest leakage off
+XMNBN foldn boostn vss vss sg13_lv_nmos w=3u l=0.13u ng=6
 
 * NMOS cascodes
 XMNKP outp cascn foldp vss sg13_lv_nmos w=6u l=2u ng=1  ; three times the bias density lifts the folding nodes
@@ -82,35 +82,33 @@ XMPKN outn cascp loadn vdd sg13_lv_pmos w=2u l=2u ng=1
 * PMOS loads
 XMPLP loadp pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib fixed share
 XMPLN loadn pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
-XMPMP loadp cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=3  ; 1.5 ib under common-mode control, three units of the sense diode, longer costs common-mode phase margin
-XMPMN loadn cmref vdd vdd sg13_lv_pmos w=3u l=2u ng=3
+XMPMP loadp cmref vdd vdd sg13_lv_pmos w=4.5u l=3u ng=3  ; 1.5 ib under common-mode control, one unit for each of the sense diode, 3 um long for flicker and offset
+XMPMN loadn cmref vdd vdd sg13_lv_pmos w=4.5u l=3u ng=3
 XMPBP loadp boost vdd vdd sg13_lv_pmos w=0.9u l=0.3u ng=3  ; three boost units
 XMPBN loadn boost vdd vdd sg13_lv_pmos w=0.9u l=0.3u ng=3
 
 * Common-mode sense
-XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1  ; 0.5 ib
+XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=1.8u l=10u ng=1  ; 1.5 ib, the sense diode pole sets the common-mode margin
 XMNS1 vdd outp cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
 XMNS2 cmref vocm cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
-XMNT2 cmtail2 ib vss vss sg13_lv_nmos w=0.6u l=10u ng=1
+XMNT2 cmtail2 ib vss vss sg13_lv_nmos w=1.8u l=10u ng=1
 XMNS3 vdd outn cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
 XMNS4 cmref vocm cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
-XMPCM cmref cmref vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+XMPCM cmref cmref vdd vdd sg13_lv_pmos w=4.5u l=3u ng=3  ; three units, the same as each load
 
 * Detector pairs
-XMPDT1 dtail1 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib
+XMPDT1 dtail1 pbias vdd vdd sg13_lv_pmos w=4u l=10u ng=2  ; 2 ib, charges the detect wiring of the drawn cell within a microsecond
 XMPDA1 vss inp dtail1 vdd sg13_lv_pmos w=8u l=2u ng=4  ; four 4 um2 units against one set a 47 mV dead zone
 XMPDA2 detect inn dtail1 vdd sg13_lv_pmos w=2u l=2u ng=1
-XMPDT2 dtail2 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPDT2 dtail2 pbias vdd vdd sg13_lv_pmos w=4u l=10u ng=2
 XMPDB1 vss inn dtail2 vdd sg13_lv_pmos w=8u l=2u ng=4
 XMPDB2 detect inp dtail2 vdd sg13_lv_pmos w=2u l=2u ng=1
 
 * Replica of the resting detector current
-XMPRT1A rtail1 pbias rt1 vdd sg13_lv_pmos w=2u l=10u ng=1  ; two bias units in series, 0.5 ib
-XMPRT1B rt1 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPRT1 rtail1 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib, half the detector tail
 XMPRA1 vss inp rtail1 vdd sg13_lv_pmos w=8u l=2u ng=4
 XMPRA2 replica inp rtail1 vdd sg13_lv_pmos w=2u l=2u ng=1
-XMPRT2A rtail2 pbias rt2 vdd sg13_lv_pmos w=2u l=10u ng=1
-XMPRT2B rt2 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPRT2 rtail2 pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
 XMPRB1 vss inn rtail2 vdd sg13_lv_pmos w=8u l=2u ng=4
 XMPRB2 replica inn rtail2 vdd sg13_lv_pmos w=2u l=2u ng=1
 
@@ -139,37 +137,19 @@ XMPLD leak leak vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 XMPLM boost leak vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 
 * Boost mirror
-* Hold the boost node at vdd at rest with a pull-up of about 0.4 ib, so the short
+* Hold the boost node at vdd at rest with a pull-up of about 0.8 ib, so the short
 * boost devices carry no current and add no offset. A trickle of a sixteenth of that
 * keeps the excess node awake, and the excess mirror turns it into half the pull-up.
-XMPBK1 boost pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1  ; two units, about 0.4 ib
+XMPBK1 boost pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1  ; four units, about 0.8 ib
 XMPBK2 boost pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1
-XMPWK8 excess pbias wk7 vdd sg13_lv_pmos w=0.4u l=10u ng=1  ; stack of eight of the same unit
-XMPWK7 wk7 pbias wk6 vdd sg13_lv_pmos w=0.4u l=10u ng=1
-XMPWK6 wk6 pbias wk5 vdd sg13_lv_pmos w=0.4u l=10u ng=1
-XMPWK5 wk5 pbias wk4 vdd sg13_lv_pmos w=0.4u l=10u ng=1
-XMPWK4 wk4 pbias wk3 vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPBK3 boost pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPBK4 boost pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPWK4 excess pbias wk3 vdd sg13_lv_pmos w=0.4u l=10u ng=1  ; stack of four of the same unit
 XMPWK3 wk3 pbias wk2 vdd sg13_lv_pmos w=0.4u l=10u ng=1
 XMPWK2 wk2 pbias wk1 vdd sg13_lv_pmos w=0.4u l=10u ng=1
 XMPWK1 wk1 pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1
 XMPBD boost boost vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1  ; one unit, the tail takes six
 XMPBX boostn boost vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=2  ; two units
-XMNBD boostn boostn vss vss sg13_lv_nmos w=1u l=1u ng=2  ; two units, the sinks take three times
+XMNBD boostn boostn vss vss sg13_lv_nmos w=1u l=0.13u ng=2  ; two units, the sinks take three times
 
-* Wire loads
-Xw1 foldp vss cparasitic c=3f
-Xw2 foldn vss cparasitic c=3f
-Xw3 outp vss cparasitic c=5f
-Xw4 outn vss cparasitic c=5f
-Xw5 tail vss cparasitic c=3f
-Xw6 inp vss cparasitic c=3f
-Xw7 inn vss cparasitic c=3f
-Xw8 loadp vss cparasitic c=2f
-Xw9 loadn vss cparasitic c=2f
-Xw10 cmref vss cparasitic c=2f
-Xw11 boost vss cparasitic c=2f
-Xw12 boostn vss cparasitic c=2f
-Xw13 detect vss cparasitic c=1f
-Xw14 excess vss cparasitic c=1f
-Xw15 leak vss cparasitic c=1f
 .ends ota

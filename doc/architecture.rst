@@ -21,16 +21,21 @@ The OTA makes its NMOS cascode gate (cascn) from a copy of the PMOS cascode refe
 OTA common-mode loop
 --------------------
 
-Each output is still compared with vocm by one NMOS pair in deep weak inversion, whose linear range is about ±35 mV, so at the -6 dBFS peak the common-mode gain falls and ota_cm reads the output common mode 85.6 mV off for OTA1 at tt. A wider sense was designed: two pairs an output, offset by about ±0.14 V through a 4:1 width ratio, with two diodes in each source, which keeps the common-mode gain within 3 % of its rest value to ±0.135 V a side and at 84 % at ±0.2 V. Because a wide sense has little gain, a slow integrator compares the output-side and vocm-side sense diodes and drives a small PMOS share of each load. On the OTA with a standing boost current it read -4.5 to 3.3 mV at every corner. On the repaired OTA the loads need less current than the sense sets, the integrator's share can only add current, and the balance was lost (doc/failures.rst). It returns once the controlled loads are set to undersupply with margin at every corner.
+Each output is still compared with vocm by one NMOS pair in weak inversion, whose linear range is about ±35 mV, so at the -6 dBFS peak the common-mode gain falls and ota_cm reads the output common mode about 100 mV off at tt with the differential output held at 0.27 V. A wider sense met that row on the earlier OTA but lost its balance on the repaired one (see Design failures), so ota_cm_error stays open. Each sense tail carries 1.5 ib, three times the plan's 0.5 ib, and the sense diode XMPCM has three units, one for each unit of a load, so the loads mirror cmref at a ratio of 1 and not 3. That places the loop's second pole, at cmref, three times higher for the same crossover, which the drawn OTA needs for its common-mode margin (65° at tt on the extraction). The diode and the loads are drawn as one interleaved group right above the sense pairs.
 
 OTA offset and boost
 --------------------
 
-Each folding sink is ten stacks of two bias units (1.2 µm by 10 µm) in parallel, 5 ib on 240 µm², so the ratio is still set by count and the sinks no longer dominate the offset. The common-mode-controlled loads stay at 2 µm, each three units of the 1 µm by 2 µm sense diode (XMPCM), so each carries three times its current. At 4 µm the extra gate area on cmref cut the common-mode phase margin of stage 2 in phase 1 to 52 degrees.
+Each folding sink is ten stacks of two bias units (1.2 µm by 10 µm) in parallel, 5 ib on 240 µm², so the ratio is still set by count and the sinks no longer dominate the offset. The common-mode-controlled loads are 3 µm long, each three 1.5 µm by 3 µm units, the same units as the sense diode (XMPCM). At 4 µm, with the earlier sense diode of one unit, the extra gate area on cmref cut the common-mode phase margin of stage 2 in phase 1 to 52 degrees, and 3 µm with the three-unit diode keeps it at 65° on the extraction while int1_noise falls to 38.9 µV.
 
-The boost devices carry no current at rest, so the resting tail is the 5 ib of the tail mirror alone and no longer the 6 ib of the plan. int1_step therefore divides the resting tail by 5 times ib1 for tail_rest_ratio. The boost node is held at vdd by a pull-up of about 0.4 ib, and a kick must outrun it before the boost diode conducts. The boost mirror keeps a standing current only in the excess node, where a stack of eight pull-up units gives a trickle of a sixteenth of that pull-up, and the excess mirror (gain 8) turns it into half of it. The rectifier between the detector and the excess node is 1 µm by 0.5 µm, so the detector node need not climb far before the excess flows.
+The boost devices carry no current at rest, so the resting tail is the 5 ib of the tail mirror alone and no longer the 6 ib of the plan. int1_step therefore divides the resting tail by 5 times ib1 for tail_rest_ratio. The boost node is held at vdd by a pull-up of about 0.8 ib, and a kick must outrun it before the boost diode conducts. The boost mirror keeps a standing current only in the excess node, where a stack of four pull-up units gives a trickle of a sixteenth of that pull-up, and the excess mirror (gain 8) turns it into half of it. The rectifier between the detector and the excess node is 1 µm by 0.5 µm, so the detector node need not climb far before the excess flows.
 
-The detector and its replica are built from the same 2 µm by 2 µm PMOS units, four against one in each pair. The detector tails are one bias unit (1 ib) and the replica tails are two in series (0.5 ib), and the replica mirror takes eight units against three in its diode, which sinks a third more than the resting detector current. The mirror units are 0.3 µm by 14 µm. At 1 µm by 8 µm the diode carried 0.4 ib at a Vgs of 25 mV at ff and 70 °C, sat in triode, and the mirror passed 4.3 times the replica in place of 2.67.
+The detector and its replica are built from the same 2 µm by 2 µm PMOS units, four against one in each pair. The detector tails are two bias units (2 ib) and the replica tails one (1 ib), twice the plan's currents, because on the drawn cell the detect node carries about 22 fF of wiring and the detector's excess current is what lifts it at a kick, and the replica mirror takes eight units against three in its diode, which sinks a third more than the resting detector current. The mirror units are 0.3 µm by 14 µm. At 1 µm by 8 µm the diode carried 0.4 ib at a Vgs of 25 mV at ff and 70 °C, sat in triode, and the mirror passed 4.3 times the replica in place of 2.67.
+
+Trim coupling
+-------------
+
+Ca is 23 fF (3.86 µm by 3.86 µm), not the plan's 20 fF. On the drawn int1, the wiring of node T and its coupling to its own bit nets lower the coupling ratio from 0.122 to 0.107, which gave a step of 0.231 mV and ends of -7.30 mV and +7.24 mV. With 23 fF the extracted step is 0.261 mV and the ends are -8.27 mV and +8.19 mV (int1_trim at tt on the extraction). The schematic alone, without that wiring, reads a larger step than the plan.
 
 Budgets
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification, by hand calculation and without simulation. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. A test named as "not built yet" is listed in signoff/pending until it exists.
+The plan was reviewed before design work against the specification, by hand calculation and without simulation. Each finding below gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The plan was reviewed before design work against the specification, by hand calc
      - A sign-only search ends just below the zero crossing, up to a whole step from the best code (offset +3.05 mV ends at code 19)
      - serious
      - After the six decisions the next code up is measured too and the smaller mean kept, and three words are dropped after each code change
-     - trim_search_error row and a unit test at 0.8 of a step (not built yet)
+     - trim_search_error over 10 samples in trim_search (0 mV on every sample, run S) and the unit test at 0.8 of a step in tests/test_trim.py
    * - R2
      - A 1.14 µm square cap_cmim breaks the 1.30 µm² area rule, and Magic clamps it to 2 µm
      - serious
      - Cu is 1.14 µm by 1.15 µm (2.15 fF). The layout script paints each trim unit by hand (mimcapcontact over the whole MIM, a Metal5 bottom plate and a TopMetal1 pad), because Magic's generator clamps the side to 2 µm and below about 1.54 µm leaves no MIM via
-     - drc and lvs of int1 (layout not finished yet), and the trim step and range in int1_trim
+     - drc and lvs of the drawn int1 in signoff/int1.toml, and the trim step and range in int1_trim on its extraction
    * - R3
      - Phase margin was checked in phase 2 only, and OTA2 in phase 1 has about a quarter of its phase-2 load
      - serious
@@ -35,7 +35,7 @@ The plan was reviewed before design work against the specification, by hand calc
      - A trim array directly on the Cs1 right plate multiplies OTA offset and noise by 1.7
      - serious
      - The array couples through Ca of 20 fF, with node T reset in phase 1
-     - offset_untrimmed in int1_offset; model_sndr and the trimmed rows once the model and the trim search are built
+     - offset_untrimmed in int1_offset, model_sndr at the slow corner, and the trimmed rows at 0 °C and 70 °C in trim_search
    * - R6
      - The detector passes 0.39 of its tail at rest, the boost mirror takes 6 µs to turn on, and a boost of the tail alone starves the cascodes
      - moderate
@@ -45,7 +45,7 @@ The plan was reviewed before design work against the specification, by hand calc
      - A 256-cycle mean moves in 0.78 % steps, so model and transistors can differ by 1.56 % on quantization alone
      - moderate
      - The model runs without noise from the transistor run's state at cycle 64
-     - model_agreement (not built yet)
+     - model_agreement at every corner in modulator_dc (0.00 % of full scale, run S)
    * - R8
      - CI would take about 44 minutes
      - moderate
@@ -85,7 +85,7 @@ The plan was reviewed before design work against the specification, by hand calc
      - The trimmed offset and the phase margins were judged on schematics only, while 1 fF of stray from the t5 bottom-plate net to a Cs1 right plate adds about 1 mV to the t5 step
      - serious
      - The trimmed-offset and phase-margin rows are judged in signoff/fortrim.toml, which gives the drawn int1 and ota their layout keys, so those rows run on the extracted netlists, and the layout routes the trim bottom-plate nets away from the Cs1 right-plate nodes
-     - offset_trimmed, offset_trimmed_temp, offset_trimmed_supply, ota_phase_margin and ota_cm_phase_margin in signoff/fortrim.toml, on the extraction once int1 and ota carry their layout keys (layout not finished yet)
+     - offset_trimmed, offset_trimmed_temp, offset_trimmed_supply, ota_phase_margin and ota_cm_phase_margin in signoff/fortrim.toml, which gives int1 and ota their layout keys, so these rows and every other bench on int1 and the OTA run on the extraction
    * - R16
      - A 1 ms ramp drives 1.2 nA of displacement current into a 1 pF core and starts it without help, and a capacitor-timed start-up stays off after a brown-out
      - serious
@@ -109,8 +109,8 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R20
      - The folding sinks carry 5 ib against about 2.75 ib in each input device, so their mismatch and noise reach the input about 1.8 times larger; σ of the untrimmed offset measured 2.3 mV over 17 seeds, and noise left 0.5 to 2 dB on the 68 dB row
      - serious
-     - Sinks of 240 µm² as ten stacks of two bias units, boost devices without current at rest (the boost node is held at vdd), σ ≤ 1.5 mV over 100 seeds as the design target. The common-mode-controlled loads stay at 2 µm, because 4 µm cut the common-mode phase margin of stage 2 to 52 degrees. On the schematic at tt the ten fixed seeds read -0.75 to +4.43 mV (mean 1.00 mV, σ 1.43 mV) and the mismatch-free offset -0.03 mV
-     - offset_untrimmed on 10 seeds, the project row offset_nomismatch (at most 0.3 mV, tt), and the 100-sample `make mismatch` (mean -0.003 mV, σ 1.43 mV, worst +4.43 mV, schematic). The .noise bench int1_noise reads 45.9 µV at the slow corner against 40 µV, so that row is listed in signoff/pending
+     - Sinks of 240 µm² as ten stacks of two bias units, boost devices without current at rest (the boost node is held at vdd), σ ≤ 1.5 mV over 100 seeds as the design target. The common-mode-controlled loads are 3 µm long, with a sense diode of three load units so that the common-mode margin holds (R29). On the schematic at tt the ten fixed seeds read -0.75 to +4.43 mV (mean 1.00 mV, σ 1.43 mV) and the mismatch-free offset -0.03 mV
+     - offset_untrimmed on 10 seeds, the project row offset_nomismatch (at most 0.3 mV, tt), and the 100-sample `make mismatch` (mean -0.003 mV, σ 1.43 mV, worst +4.43 mV, schematic). The .noise bench int1_noise reads 38.9 µV at the slow corner on the extraction, against 40 µV
    * - R21
      - The common-mode sense pairs have a linear range near ±35 mV, while int1's outputs swing ±136 mV a side at the -6 dBFS peak, so the output common mode can move by about 57 mV
      - moderate
@@ -130,12 +130,12 @@ The plan was reviewed before design work against the specification, by hand calc
      - The taps sit at ±25.0 mV and k is 0.122, so the schematic step is 0.262 mV, and the extraction's CpT lowers it
      - moderate
      - The step and range are read from a run at codes 0 and 63 and held by project rows
-     - int1_trim at tt: trim_step (0.225 to 0.275 mV), trim_low_end (at most -8.0 mV) and trim_high_end (at least +7.75 mV), on the schematic until fortrim.toml takes int1's layout key
+     - int1_trim at tt on the extraction: trim_step (0.225 to 0.275 mV), trim_low_end (at most -8.0 mV) and trim_high_end (at least +7.75 mV). The extracted node T lowered the step to 0.231 mV, so Ca is 23 fF, which gives 0.261 mV
    * - R25
      - At half scale the loop falls into a period-4 cycle, so the 256-cycle mean reads exactly 0.5 and passes a model error below about 1 % of full scale
      - moderate
      - The rows stay as the specification states them, and the model's parameters are exercised by model_sndr and the trim search
-     - model_sndr and trim_search_error (not built yet)
+     - model_sndr and trim_search_error
    * - R26
      - modulator_dc took 62 CPU minutes a corner, int1_offset 6 a seed and int1_step 6 a corner, so the remaining rows would not fit CI
      - serious
@@ -151,3 +151,28 @@ The plan was reviewed before design work against the specification, by hand calc
      - serious
      - Cause found: the PSP devices have no voltage limiting, so a Newton iterate can run away, and once it reaches NaN ngspice retries every shorter step from it. Resetting the runaway iterate to the last accepted solution (tools/newton_reset.c, a diagnostic) took every stop case through, but no deck option can do this, so the guard needs ngspice itself. modulator_dc keeps trtol = 1 and the other clocked benches keep the edge breakpoints
      - the stop cases of doc/failures.rst, rerun with the reset; all 100 samples of `make mismatch` ran through; modulator_dc at the slow corner stopped once more in CI on the repaired OTA and now also takes the edge breakpoints; not closed
+   * - R29
+     - On the first drawing, cmref carried 36 fF of wiring against 2 fF estimated, because the sense diode and the common-mode-controlled loads sat in different bands, and the extracted common-mode phase margin read 55.2 degrees at tt
+     - serious
+     - The loads XMPMP and XMPMN and the sense diode XMPCM are one interleaved group (X A B C C A B B C A X) above the sense pairs, so cmref is a local wire (about 19 fF). The sense tails carry 1.5 ib and the diode has as many units as each load, which raises the loop's second pole at no cost to the differential loop. XMPLP and XMPLN are interleaved with dummies (X A B B A X)
+     - ota_cm_phase_margin and int1_settling on the extraction at every corner in all three configurations (the layout keys of int1 and ota)
+   * - R30
+     - The output common mode moves with the swing, and the model took the OTA's gain at zero output only
+     - moderate
+     - ota_cm prints gain_swing_db with the output held at ±0.27 V, and the model's gain term falls with the integrator's output toward that gain. The sense's linear range is not widened, so ota_cm_error stays a listed miss
+     - gain_swing_db in ota_cm at every corner, model_sndr at the slow corner, ota_cm_error in signoff/pending
+   * - R31
+     - tail_rest_ratio over mismatch reads the tail mirror's own mismatch, not a boost that leaks at rest
+     - moderate
+     - The boost devices' share of the resting tail is read from the devices that the netlist shows between vdd and the tail, found by their terminals, so the same bench reads the schematic and the extraction
+     - boost_rest_share at every corner and boost_rest_share_mismatch over 10 samples at tt and fast (at most 0.05); tail_rest_ratio_mismatch stays a listed miss
+   * - R32
+     - The untrimmed offset moves with temperature by seed, up to -0.70 mV from 27 °C to 70 °C, against the 1 mV trimmed rows
+     - moderate
+     - The drift came from the sink boost devices XMNBP and XMNBN. At 3 µm by 1 µm their threshold is about 0.25 V, so with boostn near 0 V each leaked about 0.6 nA into its folding node at 27 °C and 3.4 nA at 70 °C, and their threshold mismatch became a sink mismatch that grew with temperature. With one device group at a time drawn without mismatch (seeds 1 and 4, schematic), only that group took the drift away (-0.69 to -0.07 mV and +0.57 to -0.09 mV). They and their diode XMNBD are now 0.13 µm long, which puts their threshold near 0.46 V, and the ten fixed seeds drift by -0.21 to +0.12 mV (schematic)
+     - trim_search prints each seed's drift beside residual_temp_mv
+   * - R33
+     - The simulator's runaway iterate stopped a -6 dBFS sine at the slow corner at 3.168 ms, with trtol = 1 and the edge breakpoints
+     - moderate
+     - The runaway is ngspice's (a rejected step retried from the NaN iterate of an OSDI device), so it stands as a 'tool:' row with its stop cases, and tools/newton_reset.c stands in as the check. The benches keep trtol = 1 and the edge breakpoints, and the signal-path figures come from the model
+     - runaway_guard in signoff/pending and doc/failures.rst

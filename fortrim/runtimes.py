@@ -27,18 +27,30 @@ def log_cpu_seconds(path):
     return seconds
 
 
+def is_ngspice_log(path):
+    with open(path, errors="replace") as handle:
+        return any(line.startswith("Circuit: ") for line in handle)
+
+
 def bench_times(build):
-    # each run of a bench has its own folder, build/signoff/CONFIG/spec/BENCH/POINT/run.log
+    # each run of a bench has its own folder, build/signoff/CONFIG/spec/BENCH/POINT/, and a
+    # command bench may leave several ngspice logs in it, which add up to that run's time
     times = defaultdict(list)
     missing = []
-    for log in sorted(Path(build).glob("*/spec/*/*/run.log")):
-        config, bench = log.parts[-5], log.parts[-3]
-        try:
-            seconds = log_cpu_seconds(log)
-        except RunTimeError as error:
-            missing.append(str(error))
+    for point in sorted(path for path in Path(build).glob("*/spec/*/*") if path.is_dir()):
+        config, bench = point.parts[-4], point.parts[-2]
+        logs = [log for log in sorted(point.rglob("*.log")) if log.name != "command.log" and is_ngspice_log(log)]
+        if not logs:
             continue
-        times[(config, bench)].append(seconds)
+        seconds = 0.0
+        for log in logs:
+            try:
+                seconds += log_cpu_seconds(log)
+            except RunTimeError as error:
+                missing.append(str(error))
+                break
+        else:
+            times[(config, bench)].append(seconds)
     return times, missing
 
 

@@ -15,7 +15,7 @@ unset port_order
 # end at the Cs1 switches. The trim bottom plates run only over the trim arrays
 # and switches, clear of rp and rn, which end at Ca.
 set tracks {
-    outp sump/tp - sumn/tn outn rp - rn lp - ln - -
+    outp sump/tp - sumn/tn outn rp - rn - - lp - ln - -
     bp0 bp1 bp2 bp3 bp4 bp5 bn0 bn1 bn2 bn3 bn4 bn5 tbp tap tan tbn
     t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vtrp vtrn
     p1 p1b p2 p2b p1d p1db p2d p2db da dab db dbb
@@ -131,8 +131,8 @@ switches $left
 
 # Ca and node T's reset switches right at the trim arrays
 set x [expr {$x + 4.0}]
-mim int1 $x $y1 1 3.6 0 tp rp
-mim int1 $x -20.0 1 3.6 1 tn rn
+mim int1 $x $y1 1 3.86 0 tp rp
+mim int1 $x -20.0 1 3.86 1 tn rn
 set x [expr {$x + 8.0}]
 switches $reset
 set x [expr {$x + 1.0}]

@@ -19,35 +19,35 @@ set ota_devices {
     MP2    p foldp   inn     tail    4    5    1  1
     MNSP   n foldp   ib      vss     12   10   10 2
     MNSN   n foldn   ib      vss     12   10   10 2
-    MNBP   n foldp   boostn  vss     3    1    6  1
-    MNBN   n foldn   boostn  vss     3    1    6  1
+    MNBP   n foldp   boostn  vss     3    0.13 6  1
+    MNBN   n foldn   boostn  vss     3    0.13 6  1
     MNKP   n outp    cascn   foldp   6    2    1  1
     MNKN   n outn    cascn   foldn   6    2    1  1
     MPKP   p outp    cascp   loadp   2    2    1  1
     MPKN   p outn    cascp   loadn   2    2    1  1
     MPLP   p loadp   pbias   vdd     2    10   1  1
     MPLN   p loadn   pbias   vdd     2    10   1  1
-    MPMP   p loadp   cmref   vdd     3    2    3  1
-    MPMN   p loadn   cmref   vdd     3    2    3  1
+    MPMP   p loadp   cmref   vdd     4.5  3    3  1
+    MPMN   p loadn   cmref   vdd     4.5  3    3  1
     MPBP   p loadp   boost   vdd     0.9  0.3  3  1
     MPBN   p loadn   boost   vdd     0.9  0.3  3  1
-    MNT1   n cmtail1 ib      vss     0.6  10   1  1
+    MNT1   n cmtail1 ib      vss     1.8  10   1  1
     MNS1   n vdd     outp    cmtail1 2    2    1  1
     MNS2   n cmref   vocm    cmtail1 2    2    1  1
-    MNT2   n cmtail2 ib      vss     0.6  10   1  1
+    MNT2   n cmtail2 ib      vss     1.8  10   1  1
     MNS3   n vdd     outn    cmtail2 2    2    1  1
     MNS4   n cmref   vocm    cmtail2 2    2    1  1
-    MPCM   p cmref   cmref   vdd     1    2    1  1
-    MPDT1  p dtail1  pbias   vdd     2    10   1  1
+    MPCM   p cmref   cmref   vdd     4.5  3    3  1
+    MPDT1  p dtail1  pbias   vdd     4    10   2  1
     MPDA1  p vss     inp     dtail1  8    2    4  1
     MPDA2  p detect  inn     dtail1  2    2    1  1
-    MPDT2  p dtail2  pbias   vdd     2    10   1  1
+    MPDT2  p dtail2  pbias   vdd     4    10   2  1
     MPDB1  p vss     inn     dtail2  8    2    4  1
     MPDB2  p detect  inp     dtail2  2    2    1  1
-    MPRT1  p rtail1  pbias   vdd     2    10   1  2
+    MPRT1  p rtail1  pbias   vdd     2    10   1  1
     MPRA1  p vss     inp     rtail1  8    2    4  1
     MPRA2  p replica inp     rtail1  2    2    1  1
-    MPRT2  p rtail2  pbias   vdd     2    10   1  2
+    MPRT2  p rtail2  pbias   vdd     2    10   1  1
     MPRB1  p vss     inn     rtail2  8    2    4  1
     MPRB2  p replica inn     rtail2  2    2    1  1
     MNRD   n replica replica vss     0.9  14   3  1
@@ -60,11 +60,11 @@ set ota_devices {
     MNLKK  n leak    cascn   lkmid   1    1    1  1
     MPLD   p leak    leak    vdd     0.5  2    1  1
     MPLM   p boost   leak    vdd     0.5  2    1  1
-    MPBK   p boost   pbias   vdd     0.8  10   2  1
-    MPWK   p excess  pbias   vdd     0.4  10   1  8
+    MPBK   p boost   pbias   vdd     1.6  10   4  1
+    MPWK   p excess  pbias   vdd     0.4  10   1  4
     MPBD   p boost   boost   vdd     0.3  0.3  1  1
     MPBX   p boostn  boost   vdd     0.6  0.3  2  1
-    MNBD   n boostn  boostn  vss     1    1    2  1
+    MNBD   n boostn  boostn  vss     1    0.13 2  1
 }
 
 # Bands from the bottom up, each a row below its bus and a row above it
@@ -76,17 +76,17 @@ set ota_devices {
 set ota_bands {
     {
         {MNREF MNPB MNPK MNCA MNCB MNCP}
-        {MPPB MPCN MPCB MPCA MPRT1 MPRT2 MPWK}
+        {MPPB MPCN MPCB MPCA MPRT1 MPRT2}
     }
     {
-        {MPT MPTB MPBP MPBN MPBD MPBX MPLM MPLD MPMP MPMN}
-        {MNBD MNBP MNBN MNLK MNLKK MNDK MNDM MNDD MPBK MPLP MPLN}
+        {MPT MPTB MPBP MPBN MPBD MPBX MPLM MPLD}
+        {MNBD MNBP MNBN MNLK MNLKK MNDK MPBK {MPLP MPLN {X A B B A X}}}
     }
     {
-        {MNT1 MNS1 MNS2 MNT2 MNS3 MNS4 {MNRM MNRD {A A B A A B A A B A A}}
+        {MNT1 MNS1 MNS2 MNT2 MNS3 MNS4 MNDD MNDM {MNRM MNRD {A A B A A B A A B A A}}
          {MNSP MNSN {X A B B A A B B A A B B A A B B A A B B A X}} MNKP MNKN}
-        {MPCM MPDT1 MPDT2 MPKP MPKN MPDC {MPRA1 MPRA2 MPRB1 MPRB2 {A C A C B D C A C A}}
-         {MPDA1 MPDA2 MPDB1 MPDB2 {A C A C B D C A C A}} {MP1 MP2 {X A B B A X}}}
+        {{MPMP MPMN MPCM {X A B C C A B B C A X}} MPDT1 MPDT2 MPKP MPKN MPWK MPDC {MPDA1 MPDA2 MPDB1 MPDB2 {A C A C B D C A C A}}
+         {MPRA1 MPRA2 MPRB1 MPRB2 {A C A C B D C A C A}} {MP1 MP2 {X A B B A X}}}
     }
 }
 
@@ -95,6 +95,9 @@ set ota_bands {
 set ota_turned {MNSP MNSN MNRM MNRD}
 set ota_ports {vdd vss inp inn outp outn vocm ib}
 set ota_quiet {vdd vss ib vocm pbias pbmid cascn cnmid cascp cpmid}
+# The detector and excess nodes carry a few nanoamperes, so a neighbouring
+# track would couple the folding nodes' kick into the boost
+set ota_apart {detect excess}
 
 set here [file dirname [file normalize [info script]]]
 source $here/place.tcl
@@ -188,7 +191,9 @@ proc ota_tracks {sections_low sections_high} {
             [string range [lindex $order end] 0 end-1] eq $stem} {
             lappend order -
         }
+        if {[lsearch $::ota_apart $net] >= 0 && [lindex $order end] ne "-"} { lappend order - }
         lappend order $net
+        if {[lsearch $::ota_apart $net] >= 0} { lappend order - }
     }
     return $order
 }
@@ -217,6 +222,7 @@ foreach rows $ota_bands {
     set tall_high [ota_height $high]
     set ylow [expr {$base + $tall_low + 2.5}]
     set tracks [ota_tracks $low $high]
+
 
     # give every port a track in the top band
     if {$band == [llength $ota_bands] - 1} {

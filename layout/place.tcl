@@ -267,7 +267,9 @@ proc mos {top type x y w l nf d g s {series 0} {turned 0}} {
     set shift 0.0
     set rise 0.0
     if {$nf == 1 && !$turned && $l < 0.45} {
-        set shift [expr {$s eq $rail ? 0.1 : $d eq $rail ? -0.1 : 0.0}]
+        # at the minimum length the gate stub goes right over the source
+        set away [expr {max(0.1, 0.45 - $pitch / 2.0)}]
+        set shift [expr {$s eq $rail ? $away : $d eq $rail ? -$away : 0.0}]
     }
     if {$nf == 1 && ($turned || $shift != 0)} { set rise 0.25 }
     for {set k 0} {$k < $nf} {incr k} {

@@ -10,10 +10,10 @@ Total iterations = 3
 """
 
 
-def write_log(root, config, bench, point, text):
+def write_log(root, config, bench, point, text, name="run.log"):
     folder = root / config / "spec" / bench / point
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text("Circuit: bench\n" + text)
 
 
 def test_last_time_line_counts(tmp_path):
@@ -45,3 +45,19 @@ def test_runs_add_up_by_bench(tmp_path):
     assert sorted(times[("fortrim", "int1_offset")]) == [20, 80]
     assert times[("ota", "ota_ac")] == [3]
     assert len(missing) == 1 and "slow" in missing[0]
+
+
+def test_logs_of_one_command_run_add_up(tmp_path):
+    write_log(tmp_path, "fortrim", "trim_search", "tt_sample_1", "Total analysis time (seconds) = 70\n", "code0.log")
+    write_log(tmp_path, "fortrim", "trim_search", "tt_sample_1", "Total analysis time (seconds) = 65\n", "code63.log")
+    write_log(tmp_path, "fortrim", "trim_search", "tt_sample_1", "not an ngspice log\n", "command.log")
+    times, missing = bench_times(tmp_path)
+    assert times[("fortrim", "trim_search")] == [135] and not missing
+
+
+def test_other_tools_logs_are_left_out(tmp_path):
+    folder = tmp_path / "fortrim" / "spec" / "decimator_tb" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "vvp.log").write_text("failures = 0\n")
+    times, missing = bench_times(tmp_path)
+    assert not times and not missing
