@@ -52,9 +52,16 @@ XMN2a ng ng n2 vss sg13_lv_nmos w=10u l=2u
 XMN2b n2 ng vss vss sg13_lv_nmos w=0.5u l=10u
 
 * outputs: copies of the diode-side unit, L = 8 um, ib1 moves 0.05 % per 100 mV of load
-XMO1a ib1 pg vdd vdd sg13_lv_pmos w=4u l=8u
-XMO1b ib1 pg vdd vdd sg13_lv_pmos w=4u l=8u
-XMO2 ib2 pg vdd vdd sg13_lv_pmos w=4u l=8u
+XMO1a mirror1 pg vdd vdd sg13_lv_pmos w=4u l=8u
+XMO1b mirror1 pg vdd vdd sg13_lv_pmos w=4u l=8u
+XMO2 mirror2 pg vdd vdd sg13_lv_pmos w=4u l=8u
+
+* output cascodes, gate on vss
+* In the 0.1 V brown-out pg sits within 20 mV of vss, and each mirror unit leaks 0.4 nA at the
+* fast corner. A cascode then has only the supply as its Vsg, and W/L = 0.0075 holds ib1 near
+* 0.02 nA there. Running, it takes about 0.6 V of Vsg and leaves the mirror 0.48 V at the slow corner.
+XMC1 ib1 vss mirror1 vdd sg13_lv_pmos w=0.15u l=20u
+XMC2 ib2 vss mirror2 vdd sg13_lv_pmos w=0.15u l=20u
 
 * estimated wire loads
 Xw1 pg vss cparasitic c=10f
@@ -62,6 +69,8 @@ Xw2 ng vss cparasitic c=5f
 Xw3 r vss cparasitic c=5f
 Xw4 ib1 vss cparasitic c=20f
 Xw5 ib2 vss cparasitic c=20f
+Xw6 mirror1 vss cparasitic c=2f
+Xw7 mirror2 vss cparasitic c=2f
 .ends bias_core
 
 * start-up

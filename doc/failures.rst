@@ -12,7 +12,35 @@ Bias
 
 **Start-up over budget.** A 6/10 µm leaker put the start-up at 0.92 to 1.1 nA at tt, about 0.14 nA of it gate leakage into the inverter. The leaker is now 3/10 µm, for 0.56 nA.
 
-**Leakage in the deepest brown-out.** In the CI run of commit 72664c8, bias_dip read 0.81 nA at the fast corner (ff, 1.32 V, 70 C) against its 0.1 nA limit, while tt read 0.041 nA and the slow corner 0.0038 nA. A rerun of that deck with the node voltages printed at the end of the 0.1 V dip showed the start-up inverter's output at 1 mV, pg at 17 mV and ng at 56 mV. At 0.1 V the inverter cannot switch, pg settles where the NMOS and PMOS leakages of the core balance, and the output mirror passes 0.8 nA with 83 mV on its gate. The core is not running there, but the figure is not met. It stays open in signoff/pending.
+**Leakage in the deepest brown-out.** In the CI run of commit 72664c8, bias_dip read 0.81 nA at the fast corner (ff, 1.32 V, 70 C) against its 0.1 nA limit, while tt read 0.041 nA and the slow corner 0.0038 nA. A rerun of that deck with the node voltages printed at the end of the 0.1 V dip showed the start-up inverter's output at 1 mV, pg at 17 mV and ng at 56 mV. At 0.1 V the inverter cannot switch, pg settles where the NMOS and PMOS leakages of the core balance, and the output mirror passes 0.8 nA with 83 mV on its gate. The core is not running there, but the figure is not met.
+
+The same probe on the schematic at tt and at the slow corner, with the 1 µs ramp, put pg at 7.5 mV and -10 mV and ng at 61 mV and 68 mV. The dip state is therefore alike at every corner, and the figure is the output mirror's leakage at about 0.1 V of Vsg, which is largest at the fast corner. When the supply returns, the start-up fires at every corner (its inverter output peaks at 0.82 V at tt, 1.04 V at the slow corner and 0.49 V at the fast corner in the same runs), so the restart is a real one.
+
+Two changes to the output branches were run, each through signoff sim of bias_start on the schematic, and the figures below are bias_dip in nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output branch
+     - tt
+     - slow
+     - fast
+   * - Mirror units alone, as before
+     - 0.041
+     - 0.0038
+     - 0.81
+   * - Each unit split into two 4/4 µm devices in series, both on pg
+     - not run
+     - not run
+     - 0.790
+   * - A 0.15/20 µm PMOS cascode with its gate on vss below each mirror
+     - 0.00036
+     - 0.000015
+     - 0.024
+
+The stack did not help, because two devices in series with one gate voltage act in weak inversion as a single device of their total length. The stack effect needs an off device or DIBL, and neither is present at L = 4 µm with pg near vss. The stack also lowered ib1 at the fast corner from 18.51 nA to 18.01 nA, so it was dropped.
+
+The cascode is kept. In the dip its Vsg is the supply alone, and its W/L of 0.0075 passes far less than the 8 µm mirror units with about 0.08 V of Vsg. Running, it takes about 0.6 V of Vsg and leaves 0.48 V across the mirror at the slow corner. With the same runs, bias_startup and bias_restart read at least 9.96 nA at tt, 6.70 nA at the slow corner and 18.41 nA at the fast corner, startup_share is at most 0.00093, ib1_error is within 0.27 %, and bias_na is 35.2 nA at tt against the 60 nA share of the budget (23.4 nA and 69.6 nA at the other corners). ib1 reads 0.3 % lower at tt and 0.5 % lower at the fast corner than before, because the mirror now sees about 0.6 V across it in place of 1.05 V. The core and the start-up are unchanged, so pg and ng in the dip are as above.
 
 OTA
 ---
