@@ -5,7 +5,7 @@ RUNS    := $(filter-out $(LIMITS),$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: help test unit layout signoff sim-tt mismatch sndr-sweep trim trim-curve step-waves plots decimator decimator-flow clean
+.PHONY: help test unit layout extract signoff sim-tt mismatch sndr-sweep trim trim-curve step-waves plots decimator decimator-flow clean
 
 help: ## List the targets
 	@grep -E '^[a-z-]+:.*## ' Makefile | sed 's/:.*## /\t/'
@@ -23,9 +23,18 @@ layout: ## Draw the first integrator and its OTA in Magic, GDS in build/layout
 	@test -s build/layout/ota.gds && test -s build/layout/int1.gds || \
 	  { grep -iE 'error|wrong|invalid' build/layout/magic.log | head -20; exit 1; }
 
+# signoff/int1.toml holds no extracted key, so signoff extract gives Magic's own
+# netlist, and the models configuration simulates it with its fingers joined.
+extract: layout ## Extract the drawn cells, fingers joined, netlists in build/joined
+	rm -rf build/joined
+	signoff extract signoff/int1.toml int1 ota
+	for cell in int1 ota; do \
+	  python3 -m fortrim.fingers build/extracted/$$cell.spice build/joined/$$cell.spice || exit 1; \
+	done
+
 # The configurations run side by side, because the modulator's three long runs
 # leave cores idle that the other configurations can use.
-signoff: layout ## Run signoff on every configuration in signoff/
+signoff: extract ## Run signoff on every configuration in signoff/
 	@mkdir -p build/logs
 	@pids=""; for config in $(RUNS); do \
 	  echo "signoff run $$config"; \

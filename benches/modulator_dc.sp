@@ -14,10 +14,14 @@ modulator_dc: whole modulator at half full scale
 .option pivrel=1e-3
 
 * supply, references and clock
-Vdd vdd 0 pwl(0 0 10u {vdd})
+* The supply stands at its level from the start, so the operating point has the bias
+* and both OTAs running. From a 10 us ramp the OTAs settled only after about 100 us at
+* the slow corner and the loop overloaded until cycle 40; from the operating point it
+* is in its period-4 cycle by cycle 9. Start-up is bias_start's.
+Vdd vdd 0 {vdd}
 Vrp vrefp 0 {vrefp}
 Vrn vrefn 0 {vrefn}
-Vck ck 0 pulse(0 {vdd} 20u 5n 5n {tclk/2-5n} {tclk})
+Vck ck 0 pulse(0 {vdd} 5u 5n 5n {tclk/2-5n} {tclk})
 Rck ck clk 1k
 Xcclk clk 0 cparasitic c=50f
 
@@ -57,26 +61,26 @@ Xwy y 0 cparasitic c=10f
 * trtol = 1 alone let the slow corner stop 30 ns after a rising clock edge at 4.74 ms
 * on the repaired OTA, so edges are also taken in steps of a nanosecond or less.
 .include $ROOT/benches/edge_steps.spice
-Xsteps edge_steps start=20u period={tclk}
+Xsteps edge_steps start=5u period={tclk}
 
-* summing nodes and outputs start at their operating levels
+* summing nodes and outputs held at their levels in the operating point
 .ic v(xdut.xint1.sump)=0.45 v(xdut.xint1.sumn)=0.45 v(xdut.v1p)=0.6 v(xdut.v1n)=0.6
 + v(xdut.xint2.sump)=0.45 v(xdut.xint2.sumn)=0.45 v(xdut.v2p)=0.6 v(xdut.v2n)=0.6
 
 .control
 save v(y) i(vdd) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-* 64 settling cycles then 256 measured ones, clock from 20 us
-echo "running 320 cycles"
-tran 100n 5.02m 0 100n uic
+* 16 settling cycles then 256 measured ones, clock from 5 us
+echo "running 272 cycles"
+tran 100n 4.255m 0 100n
 rusage time traniter tranpoints
-* integrator outputs at the end of phase 2 before the decision of cycle 64, where
+* integrator outputs at the end of phase 2 before the decision of cycle 16, where
 * the model starts
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 let v2 = v(xdut.v2p) - v(xdut.v2n)
-meas tran v1_start_v find v1 at=1.0199m
-meas tran v2_start_v find v2 at=1.0199m
+meas tran v1_start_v find v1 at=254.9u
+meas tran v2_start_v find v2 at=254.9u
 * analog current over the 256 measured cycles; references and inputs have their own sources
-meas tran isup avg i(vdd) from=1.02m to=5.02m
+meas tran isup avg i(vdd) from=255u to=4.255m
 let supply = -1e9*isup
 echo "supply_na = $&supply"
 wrdata y.txt v(y)

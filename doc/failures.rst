@@ -222,6 +222,10 @@ modulator_dc extrapolates to 68 CPU minutes a corner at 296 cycles on this machi
 
 **Loose tolerance changes the circuit's current.** A 20-cycle modulator run at reltol = 1e-3 read 1.7 µA of supply current against 0.36 µA at the project's 1e-4, and trap integration at 1e-4 stopped at a clock edge. Every bench keeps gear at reltol = 1e-4.
 
+**Extracted fingers simulated one by one.** Magic writes each gate stripe of a drawn device as a transistor of its own, so the extracted OTA held 179 transistors against 111 devices in its schematic, and the extracted int1 279. Each is a PSP instance, and the PSP evaluation is most of a transient's time, which is why modulator_dc took about 60 % more CPU time on the extraction than on the schematic. With capacitance-only extraction the fingers of one device share all four nets, so make extract now joins them (fortrim/fingers.py) into one instance with the total width, the finger count and the diffusion of each net, 110 instances for the OTA and 210 for int1, and the models configuration simulates that netlist through its extracted key. The drawn configurations keep Magic's own netlist. A 24-cycle copy of the modulator_dc deck at tt took 306 s of CPU on the extraction as Magic writes it and 243 s with the fingers joined, with the same 110,000 iterations and 36,500 time points, and int1_trim at tt read the same step and ends as in run S (0.26111 mV, -8.2762 mV, +8.1738 mV).
+
+**Modulator overloaded after its supply ramp.** modulator_dc ramped the supply over 10 µs and started the clock at 20 µs. At the slow corner the OTAs settled only after about 100 µs, v1 rose to 0.74 V and v2 to the rail, and the loop took until about cycle 40 to reach its period-4 cycle (a 48-cycle copy of the deck with the fingers joined, 504 s of CPU). With the supply at its level from the start, the operating point has the bias and both OTAs running, the clock starts at 5 µs, and the loop was in its period-4 cycle by cycle 9 at the slow corner (9.9 s of CPU a cycle) and in a steady pattern by cycle 3 at tt and fast. The deck therefore settles for 16 cycles in place of 64, 272 cycles in all, and the model starts from the state at cycle 16. Start-up from a ramp is bias_start's.
+
 Layout
 ------
 

@@ -14,8 +14,8 @@ from fortrim.model import (
 )
 
 CLOCK_PERIOD_S = 1 / 64e3
-CLOCK_START_S = 20e-6
-SETTLE_CYCLES = 64
+CLOCK_START_S = 5e-6
+SETTLE_CYCLES = 16
 EXPECTED = 0.5
 VIN_V = 0.2
 TRIM_CODE = 32
@@ -46,7 +46,7 @@ def main(source=None, cycles=FULL_SCALE_CYCLES, settle=SETTLE_CYCLES):
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # transistors in the run folder itself, block runs one at a time beside them
-    # the 320-cycle deck takes about an hour, so only signoff's own time-out bounds it
+    # the 272-cycle deck takes about an hour, so only signoff's own time-out bounds it
     transistors = BlockRun("modulator_dc", "modulator_dc", {"vin": VIN_V}, source=source,
                            timeout_s=TRANSISTOR_TIMEOUT_S)
     with ThreadPoolExecutor(max_workers=2) as pool:

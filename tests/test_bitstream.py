@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from fortrim.bitstream import BitstreamError, mean_error_pct, read_columns, to_bits
+from fortrim.bitstream import FULL_SCALE_CYCLES, BitstreamError, mean_error_pct, read_columns, to_bits
 
 
 def half_scale_bits():
@@ -49,10 +49,12 @@ def test_missing_and_garbled_files_fail(tmp_path):
         read_columns(empty)
 
 
-def square_waveform(pattern, vdd=1.2, cycles=320):
+def square_waveform(pattern, vdd=1.2, cycles=None):
     # y changes just after each rising clock edge and holds for the period
-    from fortrim.modulator_dc import CLOCK_PERIOD_S, CLOCK_START_S
+    from fortrim.modulator_dc import CLOCK_PERIOD_S, CLOCK_START_S, SETTLE_CYCLES
 
+    if cycles is None:
+        cycles = SETTLE_CYCLES + FULL_SCALE_CYCLES
     time, voltage = [0.0], [0.0]
     for cycle in range(cycles):
         level = vdd * pattern[cycle % len(pattern)]
@@ -77,6 +79,6 @@ def test_waveform_sampling_known_answer():
 def test_short_waveform_fails():
     from fortrim.modulator_dc import bits_from_waveform
 
-    time, voltage = square_waveform([1, 1, 1, 0], cycles=300)
+    time, voltage = square_waveform([1, 1, 1, 0], cycles=FULL_SCALE_CYCLES)
     with pytest.raises(BitstreamError):
         bits_from_waveform(time, voltage, 1.2)
