@@ -306,7 +306,7 @@ These were met on the decimator's testbench, its flow and the model's benches.
 
 **Inverted tone in the model's SNDR.** The first model_sndr record began 512 cycles after the tone's zero phase, 0.53 of a turn, so the tone read with a gain of -0.98. The settling cycles now run ahead of zero phase, and model_sndr fails on a tone gain outside 0.9 to 1.1.
 
-**Too few settling cycles at the slow corner.** In a shortened copy of modulator_dc with 8 settling cycles, the transistor loop at the slow corner was still starting up at cycle 8 (v1 0.78 V, v2 1.0 V, all ones), and the model started from there read 25 % off. The bench keeps its 64 settling cycles.
+**Too few settling cycles at the slow corner.** In a shortened copy of modulator_dc with 8 settling cycles, the transistor loop at the slow corner was still starting up at cycle 8 (v1 0.78 V, v2 1.0 V, all ones), and the model started from there read 25 % off. The bench kept its 64 settling cycles until it started from its operating point (see Modulator overloaded after its supply ramp).
 
 **Transistor deck cut by the block runs' time-out.** In the first whole run of CI with the model, modulator_dc stopped at every corner with "ngspice stopped by signal 9 (time-out 1800 s)": the command bench runs its 320-cycle transistor deck through the same runner as the block decks, whose time-out is 30 minutes. The transistor deck now carries its own time-out of six hours, so signoff's time-out for the bench is what bounds it.
 
