@@ -32,13 +32,15 @@ extract: layout ## Extract the drawn cells, fingers joined, netlists in build/jo
 	  python3 -m fortrim.fingers build/extracted/$$cell.spice build/joined/$$cell.spice || exit 1; \
 	done
 
-# The configurations run side by side, because the modulator's three long runs
-# leave cores idle that the other configurations can use.
+# The configurations run side by side on eight cores. The models configuration
+# takes seven slots and each drawn one a single slot, so that the modulator's three
+# transistor decks, which set the wall time, share their cores little.
 signoff: extract ## Run signoff on every configuration in signoff/
 	@mkdir -p build/logs
 	@pids=""; for config in $(RUNS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  case $$config in signoff/fortrim.toml) jobs=7 ;; *) jobs=1 ;; esac; \
+	  echo "signoff run $$config -j $$jobs"; \
+	  signoff run $$config -j $$jobs > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(RUNS); do \
