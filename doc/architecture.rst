@@ -37,6 +37,11 @@ Trim coupling
 
 Ca is 23 fF (3.86 µm by 3.86 µm), not the plan's 20 fF. On the drawn int1, the wiring of node T and its coupling to its own bit nets lower the coupling ratio from 0.122 to 0.107, which gave a step of 0.231 mV and ends of -7.30 mV and +7.24 mV. With 23 fF the extracted step is 0.261 mV and the ends are -8.27 mV and +8.19 mV (int1_trim at tt on the extraction). The schematic alone, without that wiring, reads a larger step than the plan.
 
+Whole-modulator run
+-------------------
+
+modulator_dc starts from its operating point with the supply at its level, and not from a supply ramp, and settles for 16 cycles before the 256 that it counts, in place of 64. From the ramp, the OTAs settled about 100 µs after power-up at the slow corner, the loop overloaded, and it took about 40 cycles to reach its period-4 cycle. From the operating point it is there by cycle 9 at the slow corner. The model therefore starts from the transistors' state at cycle 16. The drawn int1 and OTA are simulated in the models configuration with the fingers of each device joined into one instance (see Layout of the first integrator), because each extracted finger is a PSP instance of its own and the model's evaluation is most of the run time.
+
 Budgets
 -------
 

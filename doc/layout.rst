@@ -74,7 +74,7 @@ The trim unit is painted by the script, because Magic's cap_cmim generator clamp
 Sign-off
 --------
 
-The drawn cells carry no estimated wire loads. signoff/int1.toml and signoff/ota.toml give them the layout key ``layout = "build/layout/{cell}.gds"``, and signoff/fortrim.toml gives int1 and ota the same key, so every bench on them runs on the extraction. ``make test`` draws the cells before it runs signoff.
+The drawn cells carry no estimated wire loads. signoff/int1.toml and signoff/ota.toml give them the layout key ``layout = "build/layout/{cell}.gds"`` and simulate Magic's own extraction. signoff/fortrim.toml gives int1 and ota the same key, with ``extracted = "build/joined/{cell}.spice"``, so every bench on them runs on the extraction with the fingers of each device joined. ``make extract`` draws the cells, has ``signoff extract`` write Magic's netlists, and joins the fingers with fortrim/fingers.py. Magic writes each gate stripe as a transistor of its own (179 in the OTA), while the kit's devices take a finger count with the total width and the diffusion of each net, as the schematic writes them. Joined, the OTA has 110 instances and int1 210, with every net and capacitor as Magic extracted it, and signoff checks that this netlist matches the schematic. ``make test`` runs ``make extract`` before signoff.
 
 .. list-table::
    :header-rows: 1
