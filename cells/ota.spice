@@ -80,20 +80,40 @@ XMPKP outp cascp loadp vdd sg13_lv_pmos w=2u l=2u ng=1
 XMPKN outn cascp loadn vdd sg13_lv_pmos w=2u l=2u ng=1
 
 * PMOS loads
-XMPLP loadp pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1  ; 1 ib fixed share
-XMPLN loadn pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=1
+XMPLP loadp pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=2  ; 1 ib fixed share, in the two 1 um fingers that the layout draws
+XMPLN loadn pbias vdd vdd sg13_lv_pmos w=2u l=10u ng=2
 XMPMP loadp cmref vdd vdd sg13_lv_pmos w=4.5u l=3u ng=3  ; 1.5 ib under common-mode control, one unit for each of the sense diode, 3 um long for flicker and offset
 XMPMN loadn cmref vdd vdd sg13_lv_pmos w=4.5u l=3u ng=3
 XMPBP loadp boost vdd vdd sg13_lv_pmos w=0.9u l=0.3u ng=3  ; three boost units
 XMPBN loadn boost vdd vdd sg13_lv_pmos w=0.9u l=0.3u ng=3
 
 * Common-mode sense
-XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=1.8u l=10u ng=1  ; 1.5 ib, the sense diode pole sets the common-mode margin
-XMNS1 vdd outp cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
-XMNS2 cmref vocm cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
-XMNT2 cmtail2 ib vss vss sg13_lv_nmos w=1.8u l=10u ng=1
-XMNS3 vdd outn cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
-XMNS4 cmref vocm cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
+* A diode in each source gives the pairs about three times the bare pair's
+* range, so at the 0.27 V swing each pair is still partly steered. The sense
+* gain there is then small enough that the tails must match what the loads
+* need within a few percent at every corner. That need is the NMOS sinks less
+* the PMOS tail and fixed loads, plus the boost sinks' leak at ff, so each tail
+* is built the same way.
+XMNT1 cmtail1 ib vss vss sg13_lv_nmos w=1.5u l=10u ng=1  ; 1.41 ib at tt
+XMPST1D cmtail1 pbias st1c vdd sg13_lv_pmos w=0.4u l=10u ng=1  ; stack of four PMOS bias units returns about 0.06 ib
+XMPST1C st1c pbias st1b vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPST1B st1b pbias st1a vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPST1A st1a pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMNLT1 cmtail1 vss vss vss sg13_lv_nmos w=3u l=0.13u ng=6  ; copy of XMNBP with its gate at vss, 0.08 ib at ff
+XMNS1 vdd outp cms1 vss sg13_lv_nmos w=2u l=2u ng=1
+XMND1 cms1 cms1 cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
+XMNS2 cmref vocm cms2 vss sg13_lv_nmos w=2u l=2u ng=1
+XMND2 cms2 cms2 cmtail1 vss sg13_lv_nmos w=2u l=2u ng=1
+XMNT2 cmtail2 ib vss vss sg13_lv_nmos w=1.5u l=10u ng=1
+XMPST2D cmtail2 pbias st2c vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPST2C st2c pbias st2b vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPST2B st2b pbias st2a vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMPST2A st2a pbias vdd vdd sg13_lv_pmos w=0.4u l=10u ng=1
+XMNLT2 cmtail2 vss vss vss sg13_lv_nmos w=3u l=0.13u ng=6
+XMNS3 vdd outn cms3 vss sg13_lv_nmos w=2u l=2u ng=1
+XMND3 cms3 cms3 cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
+XMNS4 cmref vocm cms4 vss sg13_lv_nmos w=2u l=2u ng=1
+XMND4 cms4 cms4 cmtail2 vss sg13_lv_nmos w=2u l=2u ng=1
 XMPCM cmref cmref vdd vdd sg13_lv_pmos w=4.5u l=3u ng=3  ; three units, the same as each load
 
 * Detector pairs

@@ -21,7 +21,7 @@ The OTA makes its NMOS cascode gate (cascn) from a copy of the PMOS cascode refe
 OTA common-mode loop
 --------------------
 
-Each output is still compared with vocm by one NMOS pair in weak inversion, whose linear range is about ±35 mV, so at the -6 dBFS peak the common-mode gain falls and ota_cm reads the output common mode about 100 mV off at tt with the differential output held at 0.27 V. A wider sense met that row on the earlier OTA but lost its balance on the repaired one (see Design failures), so ota_cm_error stays open. Each sense tail carries 1.5 ib, three times the plan's 0.5 ib, and the sense diode XMPCM has three units, one for each unit of a load, so the loads mirror cmref at a ratio of 1 and not 3. That places the loop's second pole, at cmref, three times higher for the same crossover, which the drawn OTA needs for its common-mode margin (65° at tt on the extraction). The diode and the loads are drawn as one interleaved group right above the sense pairs.
+Each output is compared with vocm by an NMOS pair in weak inversion with a diode in each source, which keeps 39 % of the rest gain with the outputs ±135 mV about vocm, against 4.6 % for the bare pair. At that gain the tails must match what the controlled loads need within a few percent at every corner, so each tail is built like that need: an NMOS from ib, less a small PMOS share from pbias, plus a copy of the boost sink that follows its leak at the fast corner (see Design failures). With the differential output held at 0.27 V, ota_cm reads the common mode within 9 mV of vocm at every corner on the extraction. The sense diode XMPCM has three units, one for each unit of a load, so the loads mirror cmref at a ratio of 1 and not 3. That places the loop's second pole, at cmref, three times higher for the same crossover. The diode and the loads are drawn as one interleaved group right above the sense pairs.
 
 OTA offset and boost
 --------------------

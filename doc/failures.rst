@@ -41,7 +41,35 @@ OTA
 
 **Integrator offset at the fast corner.** With 2/2 µm input devices the integrator's pair sat with 59 mV across one drain at the fast corner, under the four thermal voltages that saturation needs, and the 3 to 6 mV of offset this made left the two sense currents 8 to 19 % apart. The pair is now 0.5/8 µm, whose higher gate voltage leaves its drains saturated. An earlier version compared copies of the two sense currents through an NMOS mirror and failed the same way, because its diode sat at 0.08 V against 0.94 V at the output, and the mirror gave 16 to 21 % more current than its diode.
 
-**Integrating common-mode loop lost with the boost change.** The widened sense and its integrator were designed on the OTA whose boost carried a standing current into the folding sinks, and met ota_cm_error at every corner there. Merged with the sinks of stacked bias units and a boost without standing current, the loads need about a tenth of ib less than the sense sets at tt, the integrator's share, which can only add current, went to zero, and ota_cm read 77.6 mV at rest and 82.4 mV at the 0.27 V swing at tt, 89 mV at the slow corner, and -375 mV for OTA2 at the slow corner where the operating point was lost. A narrower controlled load (three 0.75 µm units) left ota_cm at tt without an operating point. The cells therefore keep the earlier sense, and ota_cm_error stays open until the sense's balance is set with margin for the integrator at every corner.
+**Integrating common-mode loop lost with the boost change.** The widened sense and its integrator were designed on the OTA whose boost carried a standing current into the folding sinks, and met ota_cm_error at every corner there. Merged with the sinks of stacked bias units and a boost without standing current, the loads need about a tenth of ib less than the sense sets at tt, the integrator's share, which can only add current, went to zero, and ota_cm read 77.6 mV at rest and 82.4 mV at the 0.27 V swing at tt, 89 mV at the slow corner, and -375 mV for OTA2 at the slow corner where the operating point was lost. A narrower controlled load (three 0.75 µm units) left ota_cm at tt without an operating point. The cells therefore kept the earlier sense until its balance could be set at every corner, which the next entry describes.
+
+**Sense out of balance at the swing.** The bare sense pairs kept 4.6 % of their rest gain with the outputs ±135 mV about vocm (17.6 /V at rest and 0.80 /V there, counted as the change of the vocm-side current over that current for each volt of common mode, from a DC sweep of the sense alone at tt). Their 1.8 µm by 10 µm tails set 1.88 ib at tt, while the controlled loads needed 1.40 ib, so at the swing the common mode ran out to the edge of the pairs' range. ota_cm read 95.0 and 96.9 mV at tt, 104.5 and 106.4 mV at the slow corner and 65.6 and 58.1 mV at the fast corner (stage 1 and 2, schematic). The layout draws each fixed load XMPLP and XMPLN as two 1 µm fingers, which carry 9 % more than the single 2 µm finger that the schematic held, and that moved the extraction about 8 mV further up.
+
+The pairs now carry a diode in each source, which keeps 39 % of the rest gain at ±135 mV (7.9 /V at rest, 3.1 /V there) and 17 % at ±200 mV. That gain is still small at the swing, so each tail must match the loads' need within a few percent at every corner, and it is built the same way as that need. A 1.5 µm by 10 µm NMOS sets 1.41 ib at tt, a stack of four PMOS bias units returns about 0.06 ib, and a copy of the boost sink XMNBP with its gate at vss adds 0.08 ib at the fast corner, where each boost sink leaks 0.17 ib into its folding node. The schematic now holds the fixed loads as the two drawn fingers. Two steps on the way missed. The 1.5 µm tail with a larger leak copy and no PMOS share read 22.2 mV at tt and 28.5 mV at the fast corner on stage 2 (extracted). A 1.4 µm tail in place of the PMOS share read -23.1 mV at the slow corner on stage 1 (schematic), because a narrower tail spreads more over the corners than the need does.
+
+The final sense reads as follows in ota_cm (both signs of the swing agree within 0.01 mV), with ota_ac's worst common-mode phase margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cm_error_mv, stage 1 and 2 (schematic)
+     - cm_error_mv, stage 1 and 2 (extracted)
+     - cm_pm_deg, worst (schematic, extracted)
+   * - tt
+     - 1.22, 8.25
+     - 1.40, 8.52
+     - 79.6, 83.0
+   * - slow
+     - -5.95, 2.13
+     - -5.84, 2.28
+     - 81.3, 82.2
+   * - fast
+     - -0.42, 6.87
+     - -0.24, 7.01
+     - 76.1, 80.4
+
+The common-mode crossover at tt fell from 90 to 157 kHz to 36 to 68 kHz (schematic), so the worst margin rose from 64.3° to 79.6°. ota_gain, ota_phase_margin and int1_settling stay met at every corner on the schematic and the extraction (int1_settling 2.82, 4.07 and 1.80 µs on the schematic, 4.33, 5.88 and 2.74 µs extracted at tt, slow and fast, against 4.10 µs at tt before). On the extraction the boost now reaches half its peak 1.13 µs after the kick at tt and 2.08 µs at the slow corner, against 1.08 µs at tt before the sense devices were added to the layout. That shift was not traced further. The OTA draws 215.2 nA in stage 1 and 108.6 nA in stage 2 at tt (ota_ac, schematic and extracted alike), against 224.6 nA and 113.4 nA before (schematic). gain_swing_db reads 65.5 and 66.3 dB at tt on the extraction. int1_noise at the slow corner is unchanged at 38.88 µV (extracted). The drawn OTA is 324 µm by 124 µm, 6 µm taller than before.
 
 **Margins read a turn high.** With a 490 fF integrator capacitor, ota_ac printed cm_pm_deg of 422.6° to 457.7° at the slow corner and 423.9° and 456.8° for OTA2 at tt (schematic). cph unwraps the phase from its value at 1 Hz, which the integrator puts near -180°, and there it started one turn high. The bench now wraps both margins into -180° to 180°, which gives 62.6° to 97.7° for the same runs, so a loop that is truly unstable can no longer read as a large margin.
 

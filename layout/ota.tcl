@@ -31,12 +31,20 @@ set ota_devices {
     MPMN   p loadn   cmref   vdd     4.5  3    3  1
     MPBP   p loadp   boost   vdd     0.9  0.3  3  1
     MPBN   p loadn   boost   vdd     0.9  0.3  3  1
-    MNT1   n cmtail1 ib      vss     1.8  10   1  1
-    MNS1   n vdd     outp    cmtail1 2    2    1  1
-    MNS2   n cmref   vocm    cmtail1 2    2    1  1
-    MNT2   n cmtail2 ib      vss     1.8  10   1  1
-    MNS3   n vdd     outn    cmtail2 2    2    1  1
-    MNS4   n cmref   vocm    cmtail2 2    2    1  1
+    MNT1   n cmtail1 ib      vss     1.5  10   1  1
+    MNLT1  n cmtail1 vss     vss     3    0.13 6  1
+    MPST1  p cmtail1 pbias   vdd     0.4  10   1  4
+    MNS1   n vdd     outp    cms1    2    2    1  1
+    MND1   n cms1    cms1    cmtail1 2    2    1  1
+    MNS2   n cmref   vocm    cms2    2    2    1  1
+    MND2   n cms2    cms2    cmtail1 2    2    1  1
+    MNT2   n cmtail2 ib      vss     1.5  10   1  1
+    MNLT2  n cmtail2 vss     vss     3    0.13 6  1
+    MPST2  p cmtail2 pbias   vdd     0.4  10   1  4
+    MNS3   n vdd     outn    cms3    2    2    1  1
+    MND3   n cms3    cms3    cmtail2 2    2    1  1
+    MNS4   n cmref   vocm    cms4    2    2    1  1
+    MND4   n cms4    cms4    cmtail2 2    2    1  1
     MPCM   p cmref   cmref   vdd     4.5  3    3  1
     MPDT1  p dtail1  pbias   vdd     4    10   2  1
     MPDA1  p vss     inp     dtail1  8    2    4  1
@@ -76,14 +84,14 @@ set ota_devices {
 set ota_bands {
     {
         {MNREF MNPB MNPK MNCA MNCB MNCP}
-        {MPPB MPCN MPCB MPCA MPRT1 MPRT2}
+        {MPPB MPCN MPCB MPCA MPRT1 MPRT2 MPST1 MPST2}
     }
     {
         {MPT MPTB MPBP MPBN MPBD MPBX MPLM MPLD}
         {MNBD MNBP MNBN MNLK MNLKK MNDK MPBK {MPLP MPLN {X A B B A X}}}
     }
     {
-        {MNT1 MNS1 MNS2 MNT2 MNS3 MNS4 MNDD MNDM {MNRM MNRD {A A B A A B A A B A A}}
+        {MNT1 MNLT1 MNS1 MND1 MNS2 MND2 MNT2 MNLT2 MNS3 MND3 MNS4 MND4 MNDD MNDM {MNRM MNRD {A A B A A B A A B A A}}
          {MNSP MNSN {X A B B A A B B A A B B A A B B A A B B A X}} MNKP MNKN}
         {{MPMP MPMN MPCM {X A B C C A B B C A X}} MPDT1 MPDT2 MPKP MPKN MPWK MPDC {MPDA1 MPDA2 MPDB1 MPDB2 {A C A C B D C A C A}}
          {MPRA1 MPRA2 MPRB1 MPRB2 {A C A C B D C A C A}} {MP1 MP2 {X A B B A X}}}
