@@ -69,7 +69,7 @@ The final sense reads as follows in ota_cm (both signs of the swing agree within
      - -0.24, 7.01
      - 76.1, 80.4
 
-The common-mode crossover at tt fell from 90 to 157 kHz to 36 to 68 kHz (schematic), so the worst margin rose from 64.3° to 79.6°. ota_gain, ota_phase_margin and int1_settling stay met at every corner on the schematic and the extraction (int1_settling 2.82, 4.07 and 1.80 µs on the schematic, 4.33, 5.88 and 2.74 µs extracted at tt, slow and fast, against 4.10 µs at tt before). On the extraction the boost now reaches half its peak 1.13 µs after the kick at tt and 2.08 µs at the slow corner, against 1.08 µs at tt before the sense devices were added to the layout. That shift was not traced further. The OTA draws 215.2 nA in stage 1 and 108.6 nA in stage 2 at tt (ota_ac, schematic and extracted alike), against 224.6 nA and 113.4 nA before (schematic). gain_swing_db reads 65.5 and 66.3 dB at tt on the extraction. int1_noise at the slow corner is unchanged at 38.88 µV (extracted). The drawn OTA is 324 µm by 124 µm, 6 µm taller than before.
+The common-mode crossover at tt fell from 90 to 157 kHz to 36 to 68 kHz (schematic), so the worst margin rose from 64.3° to 79.6°. ota_gain, ota_phase_margin and int1_settling stay met at every corner on the schematic and the extraction (int1_settling 2.82, 4.07 and 1.80 µs on the schematic, 4.33, 5.88 and 2.74 µs extracted at tt, slow and fast, against 4.10 µs at tt before). On the extraction the boost now reaches half its peak 1.13 µs after the kick at tt and 2.08 µs at the slow corner, against 1.08 µs at tt before the sense devices were added to the layout. That shift was not traced further. The OTA draws 215.2 nA in stage 1 and 108.6 nA in stage 2 at tt (ota_ac, schematic and extracted alike), against 224.6 nA and 113.4 nA before (schematic). gain_swing_db reads 65.5 and 66.3 dB at tt on the extraction. int1_noise at the slow corner is unchanged at 38.88 µV, and int1_offset without mismatch reads 0.125 mV at tt against 0.213 mV before (both extracted). The drawn OTA is 324 µm by 124 µm, 6 µm taller than before.
 
 **Margins read a turn high.** With a 490 fF integrator capacitor, ota_ac printed cm_pm_deg of 422.6° to 457.7° at the slow corner and 423.9° and 456.8° for OTA2 at tt (schematic). cph unwraps the phase from its value at 1 Hz, which the integrator puts near -180°, and there it started one turn high. The bench now wraps both margins into -180° to 180°, which gives 62.6° to 97.7° for the same runs, so a loop that is truly unstable can no longer read as a large margin.
 
