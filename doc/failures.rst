@@ -115,6 +115,14 @@ The common-mode crossover at tt fell from 90 to 157 kHz to 36 to 68 kHz (schemat
 
 **Longer common-mode loads.** Loads of 3 µm by 4 µm with a 1 µm by 4 µm sense diode doubled the gate area on cmref, and the common-mode phase margin of stage 2 in phase 1 fell from 64 to 52 degrees at tt (57.5 degrees at 3 µm). The loads stay at 2 µm.
 
+**Resting tail over mismatch (open).** tail_rest_ratio_mismatch reads up to 1.160 at the fast corner over the 10 samples on the extraction, against 1.1, and the nominal fast corner reads 1.090. Copies of int1_step cut to the 120 µs hold, with the mirror currents printed (schematic), split the nominal figure into three parts: the boost devices carry 1.6 % of the tail, the PMOS mirror from XMPPB to XMPT gives 1.001, and the NMOS mirror from ib1 to XMNPB gives 1.070. ib sits at 0.104 V against 0.201 V on pbmid at the fast corner, so the diode's drain is only 3.5 UT above its source, where the current of a 10 µm unit still depends on the drain voltage, and drain-induced barrier lowering adds the rest (1.042 at tt, 0.152 V against 0.223 V). Over the samples the NMOS mirror varies by 4.7 % (σ) at the fast corner and 5.4 % at tt, and the PMOS mirror by 1.0 % and 1.3 %; the kit's mismatch parameters give 4.0 % for a pair of single 12 µm² NMOS units in weak inversion, so most of the spread is the NMOS pair. Three repairs were run, and none is in the cells:
+
+- XMNREF and XMNPB as two stacks of two bias units each, with XMNPK still on cascn: the NMOS mirror's spread fell to 2.1 % (σ) at the fast corner, but its nominal only to 1.057, since the diode's low drain voltage stays. int1_step read 1.060 to 1.136 at the fast corner and 1.014 to 1.102 at tt (schematic, 10 samples).
+- The same stacks with a diode (1 µm by 8 µm) stacked on the reference, whose top gates XMNPK, a copy of it, so that pbmid follows ib: the nominal fast corner fell to 1.029, but int1_step still read 0.999 to 1.102 at the fast corner (sample 1, whose NMOS mirror gave 1.069) and 0.969 to 1.091 at tt (schematic, 10 samples).
+- The stacked diode with three stacks of three bias units (108 µm²) on each side: int1_step on the joined extraction read 1.018 to 1.049 at the fast corner over the 10 samples (nominal 1.029) and 0.988 to 1.031 at tt on the nominal run and the first four samples, so the row was met there. But pbias then lost the 4 to 7 % excess that the earlier mirror gave the PMOS tail and fixed loads, and the controlled loads needed that much more current. ota_cm read -60.3 mV at tt, -87.9 mV at the slow corner and -58.3 mV at the fast corner on the extraction; sense tails of 1.75 µm in place of 1.5 µm brought it back to -15.5 to +15.9 mV over the three corners, with ota_ac met there. The larger current in the controlled loads, about 1.7 ib against 1.4 ib by hand, raised their noise power in the band by 70 % (int1_noise's device shares), and int1_noise read 41.1 µV at the slow corner against 38.9 µV before and the 40 µV row (extracted, with either sense tail). The change was dropped, because int1_noise is a met row.
+
+The way that remains is to move that current from the controlled loads to the fixed loads, whose gate area per unit of current is three times larger, and to set the sense tails again. That changes the balance that ota_cm_error rests on at every corner, and it was not run.
+
 Clock generator and comparator
 ------------------------------
 
