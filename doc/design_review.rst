@@ -15,7 +15,7 @@ The plan was reviewed before design work against the specification, by hand calc
      - A sign-only search ends just below the zero crossing, up to a whole step from the best code (offset +3.05 mV ends at code 19)
      - serious
      - After the six decisions the next code up is measured too and the smaller mean kept, and three words are dropped after each code change
-     - trim_search_error over 10 samples in trim_search (0 mV on every sample, run S) and the unit test at 0.8 of a step in tests/test_trim.py
+     - trim_search_error over 10 samples in trim_search (0 mV on every sample, runs S and T) and the unit test at 0.8 of a step in tests/test_trim.py
    * - R2
      - A 1.14 µm square cap_cmim breaks the 1.30 µm² area rule, and Magic clamps it to 2 µm
      - serious
@@ -45,7 +45,7 @@ The plan was reviewed before design work against the specification, by hand calc
      - A 256-cycle mean moves in 0.78 % steps, so model and transistors can differ by 1.56 % on quantization alone
      - moderate
      - The model runs without noise from the transistor run's state at cycle 64
-     - model_agreement at every corner in modulator_dc (0.00 % of full scale, run S)
+     - model_agreement at every corner in modulator_dc (0.00 % of full scale in run S; 0.00 % at the slow and fast corners and 0.78 % at tt in run T)
    * - R8
      - CI would take about 44 minutes
      - moderate
@@ -110,7 +110,7 @@ The plan was reviewed before design work against the specification, by hand calc
      - The folding sinks carry 5 ib against about 2.75 ib in each input device, so their mismatch and noise reach the input about 1.8 times larger; σ of the untrimmed offset measured 2.3 mV over 17 seeds, and noise left 0.5 to 2 dB on the 68 dB row
      - serious
      - Sinks of 240 µm² as ten stacks of two bias units, boost devices without current at rest (the boost node is held at vdd), σ ≤ 1.5 mV over 100 seeds as the design target. The common-mode-controlled loads are 3 µm long, with a sense diode of three load units so that the common-mode margin holds (R29). On the schematic at tt the ten fixed seeds read -0.75 to +4.43 mV (mean 1.00 mV, σ 1.43 mV) and the mismatch-free offset -0.03 mV
-     - offset_untrimmed on 10 seeds, the project row offset_nomismatch (at most 0.3 mV, tt), and the 100-sample `make mismatch` (mean -0.003 mV, σ 1.43 mV, worst +4.43 mV, schematic). The .noise bench int1_noise reads 38.9 µV at the slow corner on the extraction, against 40 µV
+     - offset_untrimmed on 10 seeds, the project row offset_nomismatch (at most 0.3 mV, tt), and the 100-sample `make mismatch` (mean -0.003 mV, σ 1.43 mV, worst +4.43 mV on the schematic before the common-mode sense gained its source diodes; mean +0.241 mV, σ 1.69 mV, worst +4.41 mV on the joined extraction of commit b9b7c32, over the 1.5 mV design target, Design failures, Untrimmed spread on the extraction). The .noise bench int1_noise reads 38.9 µV at the slow corner on the extraction, against 40 µV
    * - R21
      - The common-mode sense pairs have a linear range near ±35 mV, while int1's outputs swing ±136 mV a side at the -6 dBFS peak, so the output common mode can move by about 57 mV
      - moderate
@@ -164,8 +164,8 @@ The plan was reviewed before design work against the specification, by hand calc
    * - R31
      - tail_rest_ratio over mismatch reads the tail mirror's own mismatch, not a boost that leaks at rest
      - moderate
-     - The boost devices' share of the resting tail is read from the devices that the netlist shows between vdd and the tail, found by their terminals, so the same bench reads the schematic and the extraction
-     - boost_rest_share at every corner and boost_rest_share_mismatch over 10 samples at tt and fast (at most 0.05); tail_rest_ratio_mismatch stays a listed miss
+     - The boost devices' share of the resting tail is read from the devices that the netlist shows between vdd and the tail, found by their terminals, so the same bench reads the schematic and the extraction. Three repairs of the mirror from ib1 to the tail were run (Design failures, Resting tail over mismatch (open)); the one that met the row raised int1_noise over its limit and was dropped
+     - boost_rest_share at every corner and boost_rest_share_mismatch over 10 samples at tt and fast (at most 0.05; 0.023 at worst in run T); tail_rest_ratio_mismatch stays a listed miss (1.168 at worst in run T)
    * - R32
      - The untrimmed offset moves with temperature by seed, up to -0.70 mV from 27 °C to 70 °C, against the 1 mV trimmed rows
      - moderate

@@ -123,6 +123,8 @@ The common-mode crossover at tt fell from 90 to 157 kHz to 36 to 68 kHz (schemat
 
 The way that remains is to move that current from the controlled loads to the fixed loads, whose gate area per unit of current is three times larger, and to set the sense tails again. That changes the balance that ota_cm_error rests on at every corner, and it was not run.
 
+**Untrimmed spread on the extraction (design target missed).** `make mismatch` (int1_offset at tt over 100 samples, signoff sim with eight jobs) on the joined extraction of commit b9b7c32 reads a mean of +0.241 mV, σ 1.69 mV and a worst sample of +4.41 mV (sample 20), against the design target of σ ≤ 1.5 mV. The same sweep on the schematic, before the common-mode sense gained its source diodes and tail devices, read σ 1.43 mV. The part of the rise that comes from the extraction and the part from the new sense devices were not separated. Every sample stays inside the ±6 mV of offset_untrimmed and inside the trim range (-8.38 to +8.09 mV in int1_trim, run T), so the trim still reaches every sample.
+
 Clock generator and comparator
 ------------------------------
 

@@ -95,12 +95,12 @@ The drawn cells carry no estimated wire loads. signoff/int1.toml and signoff/ota
      -
      - trim_unit_wrong_bit caught by lvs
    * - Size
-     - 323.3 µm by 118.2 µm
-     - 922.5 µm by 184.4 µm
+     - 324.3 µm by 124.2 µm
+     - 923.5 µm by 190.4 µm
 
-These are run R (``signoff run signoff/ota.toml``, SIGNOFF PASS, and ``signoff run signoff/int1.toml --only drc,lvs,pex,faults``) on the cells of commit 0d55d8f. The OTA grew from 200.7 µm by 119.2 µm, because its top band now holds the common-mode loads and the sense diode, the excess mirror, the trickle stack and two detector tail units.
+These are run T (``signoff run signoff/ota.toml`` and ``signoff run signoff/int1.toml`` in the whole of CI on commit b9b7c32, both SIGNOFF PASS), with the sizes read from the GDS that run drew. The OTA grew from 200.7 µm by 119.2 µm in an earlier drawing, because its top band now holds the common-mode loads and the sense diode, the excess mirror, the trickle stack and two detector tail units.
 
-The extracted OTA with its integrator load gives these figures from ota_ac (run R, extracted, with the bias schematic feeding the testbench):
+The extracted OTA with its integrator load gives these figures from ota_ac (run T, signoff/fortrim.toml on the joined extraction, with the bias schematic feeding the testbench):
 
 .. list-table::
    :header-rows: 1
@@ -110,22 +110,22 @@ The extracted OTA with its integrator load gives these figures from ota_ac (run 
      - slow
      - fast
    * - gain_db, worst of stages and phases
-     - 65.58
-     - 66.38
-     - 62.17
+     - 65.41
+     - 66.19
+     - 62.08
    * - pm_deg, worst
-     - 75.63
-     - 75.38
-     - 76.56
+     - 75.80
+     - 75.55
+     - 76.69
    * - cm_pm_deg, worst
-     - 64.92
-     - 67.06
-     - 62.85
+     - 82.95
+     - 82.14
+     - 80.38
 
 Extracted wiring
 ----------------
 
-These are the extracted capacitances of the nets that set int1's speed, summed over the coupling capacitors of the netlist that ``signoff extract`` wrote for int1 and of the OTA's netlist from run R. The int1 nets include the OTA's wiring on the same net, so sump and sumn hold the OTA's inn and inp. Two parts come with the capacitor arrays and do not shrink with the floorplan: Cf1's TopMetal1 over its bottom-plate margins puts about 14 fF between each summing node and its output, which only adds to Cf1, and node T couples to its own bit nets by about 27 fF, which adds to every trim unit alike. Both are counted in the totals. The last column is the first drawing with the repaired OTA (run L8).
+These are the extracted capacitances of the nets that set int1's speed, summed over the coupling capacitors of the netlist that ``signoff extract`` wrote for int1 and of the OTA's netlist from run R, an earlier drawing made before the common-mode sense gained its source diodes and tail devices; they were not summed again for the drawing of run T. The int1 nets include the OTA's wiring on the same net, so sump and sumn hold the OTA's inn and inp. Two parts come with the capacitor arrays and do not shrink with the floorplan: Cf1's TopMetal1 over its bottom-plate margins puts about 14 fF between each summing node and its output, which only adds to Cf1, and node T couples to its own bit nets by about 27 fF, which adds to every trim unit alike. Both are counted in the totals. The last column is the first drawing with the repaired OTA (run L8).
 
 .. list-table::
    :header-rows: 1
