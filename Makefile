@@ -88,8 +88,11 @@ trim-curve: ## Run int1's offset at nine trim codes, extracted, at tt without mi
 
 step-waves: ## Run int1_step at the slow corner with its waves in build/waves, run in build/plot_step_slow
 	@mkdir -p build/waves
-	INT1_STEP_WAVES=$(CURDIR)/build/waves/int1_step_slow.txt \
+	rm -f build/waves/int1_step_slow.txt
+	# signoff sim exits non-zero on a missed row (boost_delay is pending); the plot needs only the waves
+	-INT1_STEP_WAVES=$(CURDIR)/build/waves/int1_step_slow.txt \
 	  signoff sim signoff/fortrim.toml int1_step --corner slow --samples 0 -j 1 --out build/plot_step_slow
+	test -s build/waves/int1_step_slow.txt
 
 # The runs go one after another, because sndr-sweep and trim-curve each take two cores.
 plots: ## Make the datasheet plots in doc/ from their runs

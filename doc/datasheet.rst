@@ -114,11 +114,11 @@ Min and max are taken over the three corners, and over the ten fixed mismatch sa
      - model_sndr (T), model
    * - Peak SNDR, -5 dBFS
      - 
-     - 72.69 (slow)
-     - 72.78 (tt)
-     - 
+     - 72.92 (tt)
+     - 72.92 (tt)
+     - 73.08 (slow)
      - printed
-     - make sndr-sweep, model
+     - make sndr-sweep on bb9d2fd, model
    * - Settling of a 200 mV step to 1 mV
      - 7 µs
      - 2.73
@@ -316,7 +316,7 @@ With the model's SNDR at -6 dBFS at the slow corner (72.23 dB, model_sndr in run
 Curves
 ------
 
-Each plot is drawn by ``python3 -m fortrim.plots`` from the run named in its caption, and ``make plots`` reruns those runs and redraws all four.
+Each plot is drawn by ``python3 -m fortrim.plots`` from the run named in its caption, and ``make plots`` reruns those runs and redraws all four. The four below come from ``make plots`` on commit bb9d2fd, the cells of run T.
 
 .. image:: spectrum_m6dbfs.png
 
@@ -324,15 +324,15 @@ Model spectrum of the bitstream at -6 dBFS at the slow corner, from block runs o
 
 .. image:: sndr_vs_level.png
 
-Model SNDR in 250 Hz against input level at tt and at the slow corner (``make sndr-sweep``, block runs of the extracted int1 and OTA). The SNDR peaks at 72.8 dB (tt) and 72.7 dB (slow) at -5 dBFS and falls to 47 dB at 0 dBFS, where the second integrator clips. It reaches 0 dB near -79 dBFS.
+Model SNDR in 250 Hz against input level at tt and at the slow corner (``make sndr-sweep``, block runs of the extracted int1 and OTA). The SNDR peaks at 72.9 dB (tt) and 73.1 dB (slow) at -5 dBFS and falls to 46.0 dB (tt) and 47.4 dB (slow) at 0 dBFS, where the second integrator clips. It reaches 0 dB near -79 dBFS.
 
 .. image:: trim_curve.png
 
-Input offset of the extracted int1 against trim code at tt without mismatch (``make trim-curve``), with a fitted line.
+Input offset of the extracted int1 against trim code at tt without mismatch (``make trim-curve``), with a fitted line: 0.263 mV a code, and at most 0.110 mV from the line, from -8.38 mV at code 0 to +8.09 mV at code 63.
 
 .. image:: settling.png
 
-Extracted int1 at the slow corner (``make step-waves``): the differential output step of cycle 4 with its 1 mV band, and the OTA1 tail current of the tail mirror and the boost devices over the kicked phase.
+Extracted int1 at the slow corner (``make step-waves``): the differential output step of cycle 4 with its 1 mV band, reached 5.82 µs after the kick, and the OTA1 tail current of the tail mirror and the boost devices over the kicked phase.
 
 .. image:: int1.png
 
