@@ -86,12 +86,14 @@ trim-curve: ## Run int1's offset at nine trim codes, extracted, at tt without mi
 	  'minutes = 30'; } > build/trim_curve.toml
 	signoff sim build/trim_curve.toml trim_curve --corner tt --samples 0 -j 1 --out build/trim_curve
 
+# signoff sim exits non-zero when a row misses (boost_delay is pending), so the
+# target asks instead that the run read its settling time and wrote its waves.
 step-waves: ## Run int1_step at the slow corner with its waves in build/waves, run in build/plot_step_slow
 	@mkdir -p build/waves
-	rm -f build/waves/int1_step_slow.txt
-	# signoff sim exits non-zero on a missed row (boost_delay is pending); the plot needs only the waves
+	rm -rf build/waves/int1_step_slow.txt build/plot_step_slow
 	-INT1_STEP_WAVES=$(CURDIR)/build/waves/int1_step_slow.txt \
 	  signoff sim signoff/fortrim.toml int1_step --corner slow --samples 0 -j 1 --out build/plot_step_slow
+	grep -q '^int1_settling,slow,' build/plot_step_slow/spec/values.csv
 	test -s build/waves/int1_step_slow.txt
 
 # The runs go one after another, because sndr-sweep and trim-curve each take two cores.

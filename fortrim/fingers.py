@@ -78,22 +78,23 @@ def merge(text):
     # stay as extracted.
     lines = text.splitlines()
     groups = {}
-    order = []
+    first_line = {}
+    device_lines = set()
     for index, line in enumerate(lines):
         device = parse_device(line)
         if device is None:
             continue
+        device_lines.add(index)
         key = group_key(device)
         if key not in groups:
             groups[key] = []
-            order.append((index, key))
+            first_line[index] = key
         groups[key].append(device)
-    first_line = {index: key for index, key in order}
     out = []
     for index, line in enumerate(lines):
         if index in first_line:
             out.append(join(groups[first_line[index]]))
-        elif parse_device(line) is None:
+        elif index not in device_lines:
             out.append(line)
     devices = sum(len(fingers) for fingers in groups.values())
     return "\n".join(out) + "\n", devices, len(groups)
