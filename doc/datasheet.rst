@@ -1,7 +1,7 @@
 fortrim_deltasigma datasheet
 ============================
 
-fortrim_deltasigma is a fully differential, second-order switched-capacitor delta-sigma modulator for the always-on sensor ADC of a microcontroller on IHP SG13G2. It converts a 250 Hz band at a 64 kHz clock (oversampling ratio 128) into a 1-bit stream, on about 0.44 µA of analog current at the typical corner. Two delaying integrators form a Boser-Wooley loop with a noise transfer function of (1 - z^-1)^2. The first integrator runs on an adaptive-bias, slew-boosted folded-cascode OTA in weak inversion: two offset-sized pairs on its inputs add tail, sink and load current only when a phase change kicks the virtual ground, and a current-summing common-mode feedback holds the outputs at 0.6 V. A 6-bit capacitor trim on the first integrator removes the input offset in steps of about 0.26 mV, and a sinc3 decimator by 128 turns the bitstream into 22-bit words.
+fortrim_deltasigma is a fully differential, second-order switched-capacitor delta-sigma modulator for the always-on sensor ADC of a microcontroller on IHP SG13G2. It converts a 250 Hz band at a 64 kHz clock (oversampling ratio 128) into a 1-bit stream, on about 0.44 µA of analog current at the typical corner (437.5 nA in modulator_dc, run T, extracted int1 and OTA). Two delaying integrators form a Boser-Wooley loop with a noise transfer function of (1 - z^-1)^2. The first integrator runs on an adaptive-bias, slew-boosted folded-cascode OTA in weak inversion: two offset-sized pairs on its inputs add tail, sink and load current only when a phase change kicks the virtual ground, and a current-summing common-mode feedback holds the outputs at 0.6 V. A 6-bit capacitor trim on the first integrator removes the input offset in steps of about 0.26 mV, and a sinc3 decimator by 128 turns the bitstream into 22-bit words.
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. The first integrator and its OTA are drawn (layout/int1.tcl, layout/ota.tcl), and every row on them is judged on their extraction. The bias, comparator, clock generator, divider and the second integrator's capacitors are schematics with estimated wire loads.
 

@@ -16,7 +16,7 @@ fortrim_deltasigma is a trimmed, fully differential, second-order switched-capac
 
 ## Results
 
-The first integrator and its OTA are drawn (layout/int1.tcl and layout/ota.tcl), and every row on them runs on their extraction. signoff/int1.toml and signoff/ota.toml give int1 and ota the layout key `build/layout/{cell}.gds` and judge drc, lvs, pex and their rows on Magic's extracted netlist. signoff/fortrim.toml gives them the same layout key and, as their extracted netlist, `build/joined/{cell}.spice`: `make extract` runs `signoff extract` on the drawn cells and joins the fingers of each extracted device into one instance with the summed width (fortrim/fingers.py), so that ngspice evaluates each device once, as on the schematic, with the extracted wiring capacitance kept. `make test` draws and extracts the cells first. The bias, comparator, clock generator, divider and the second integrator's capacitors stay schematics with estimated wire loads. signoff's tables in the models configuration call these runs "schematic" because those blocks are, while the cells.spice of each run holds int1 and ota as extracted by the project. The model rows come from the real-number model with its parameters from block runs on the same netlists.
+The first integrator and its OTA are drawn (layout/int1.tcl and layout/ota.tcl), and every row on them runs on their extraction. signoff/int1.toml and signoff/ota.toml give int1 and ota the layout key `build/layout/{cell}.gds` and judge drc, lvs, pex and their rows on Magic's extracted netlist. signoff/fortrim.toml gives them the same layout key and, as their extracted netlist, `build/joined/{cell}.spice`: `make extract` runs `signoff extract` on the drawn cells and joins the fingers of each extracted device into one instance with the summed width (fortrim/fingers.py), so that ngspice evaluates each device once, as on the schematic, with the extracted wiring capacitance kept. `make test` draws and extracts the cells first. The bias, comparator, clock generator, divider and the second integrator's capacitors stay schematics with estimated wire loads, so the rows on those blocks alone (bias_start, clockgen_tran and comparator_tran) are schematic figures. signoff's tables in the models configuration call these runs "schematic" because those blocks are, while the cells.spice of each run holds int1 and ota as extracted by the project. The model rows come from the real-number model with its parameters from block runs on the same netlists.
 
 The slow corner is ss, 1.08 V, 0 °C with wcs passives, and the fast corner ff, 1.32 V, 70 °C with bcs passives. Rows marked "project" are the project's own limits, the others are the specification's. Rows that are open stand in signoff/pending with their reasons. Run T is the whole of CI (`bash .ci/run` in a clean clone with shared/ beside it and an empty HOME) on commit b9b7c32; it ended with SIGNOFF OPEN on signoff/fortrim.toml (every failed row pending) and SIGNOFF PASS on signoff/int1.toml and signoff/ota.toml. doc/datasheet.rst holds the same rows with their minimum, typical and maximum.
 
@@ -107,7 +107,7 @@ The `signoff` command is required. It is the project's sign-off tool: it runs th
 
 | Cell | File | Function |
 |---|---|---|
-| bias | cells/bias.spice | Beta multiplier with a 5.67 MΩ rhigh resistor and a start-up that senses the dead core at DC; 10 nA into ib1, 5 nA into ib2 at tt |
+| bias | cells/bias.spice | Beta multiplier with a 5.67 MΩ rhigh resistor and a start-up that senses the dead core at DC; 10 nA into ib1 (9.96 nA, bias_start in run T, schematic), 5 nA into ib2 at tt |
 | ota | cells/ota.spice | Folded-cascode OTA, PMOS input pair in weak inversion, resting tail 5 ib, offset-sized detector pairs with replica subtraction that boost tail, sinks and cascode loads together, NMOS current-summing CMFB; drawn by layout/ota.tcl |
 | int1 | cells/int1.spice | First integrator: Cs1 200 fF, Cf1 800 fF, the trim array coupled through a 23 fF Ca and static trim selection; drawn by layout/int1.tcl |
 | int2 | cells/int2.spice | Second integrator: Cs2 200 fF, Cd2 100 fF, Cf2 400 fF |
@@ -118,7 +118,7 @@ The `signoff` command is required. It is the project's sign-off tool: it runs th
 | model | model/fortrim_dsm_model.sv | Real-number SystemVerilog model of the modulator |
 | sinc3_dec | rtl/sinc3_dec.sv | sinc3 decimator by 128, 22-bit words |
 
-The start-up reads the core's PMOS gate through a sense copy against a leaker. While the core is dead, an inverter turns on a long NMOS that pulls pg down and ng up. Once the core runs, that device sits at a negative Vgs and injects femtoamperes at tt. No capacitor sets when it acts. The core keeps running through a 0.3 V brown-out, so bias_start also drops the supply to 0.1 V, where ib1 falls to a few picoamperes, and the restart from there is read by bias_restart.
+The start-up reads the core's PMOS gate through a sense copy against a leaker. While the core is dead, an inverter turns on a long NMOS that pulls pg down and ng up. Once the core runs, that device sits at a negative Vgs and injects femtoamperes at tt. No capacitor sets when it acts. The core keeps running through a 0.3 V brown-out, so bias_start also drops the supply to 0.1 V, where ib1 falls to a few picoamperes, and the restart from there is read by bias_restart (ib1 at most 0.024 nA in that dip and at least 6.70 nA after it, bias_start in run T, schematic).
 
 ## Where things live
 
