@@ -119,7 +119,7 @@ Min and max are taken over the three corners, and over the ten fixed mismatch sa
      - 73.08 (slow)
      - printed
      - make sndr-sweep on bb9d2fd, model
-   * - Settling of a 200 mV step to 1 mV
+   * - Settling of a 200 mV step to 1 mV of its value at the end of phase 2
      - 7 µs
      - 2.73
      - 4.31
@@ -332,7 +332,7 @@ Input offset of the extracted int1 against trim code at tt without mismatch (``m
 
 .. image:: settling.png
 
-Extracted int1 at the slow corner (``make step-waves``): the differential output step of cycle 4 with its 1 mV band, reached 5.82 µs after the kick, and the OTA1 tail current of the tail mirror and the boost devices over the kicked phase.
+Extracted int1 at the slow corner (``make step-waves``): the differential output step of cycle 4 with its 1 mV band around the output 100 ns before the end of phase 2, reached 5.82 µs after the kick, and the OTA1 tail current of the tail mirror and the boost devices over the kicked phase.
 
 .. image:: int1.png
 

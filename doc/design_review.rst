@@ -176,3 +176,8 @@ The plan was reviewed before design work against the specification, by hand calc
      - moderate
      - The runaway is ngspice's (a rejected step retried from the NaN iterate of an OSDI device), so it stands as a 'tool:' row with its stop cases, and tools/newton_reset.c stands in as the check. The benches keep trtol = 1 and the edge breakpoints, and the signal-path figures come from the model
      - runaway_guard in signoff/pending and doc/failures.rst
+   * - R34
+     - The settling row gave no reference and claimed a margin over a design target
+     - minor
+     - The tables and the plot caption name the output at the end of phase 2; the margin claim is withdrawn
+     - int1_settling in int1_step

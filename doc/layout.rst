@@ -220,7 +220,7 @@ Run R also holds ``signoff sim signoff/fortrim.toml int1_step --corner C --sampl
      - 0.00001
      - 0.016
 
-The extracted integrator settles with 1.51 µs of margin at the slow corner, 22 % of the 7 µs row, against a design target of 10 %. The boost comes late on the extraction, because the detect node carries 22 fF of wiring, so boost_delay stays open (see Design failures).
+settle_us is the time to within 1 mV of the differential output 100 ns before the end of phase 2, not of the value that the step settles to. The boost comes late on the extraction, because the detect node carries 22 fF of wiring, so boost_delay stays open (see Design failures).
 
 Known limits
 ------------

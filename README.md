@@ -25,7 +25,7 @@ The slow corner is ss, 1.08 V, 0 °C with wcs passives, and the fast corner ff, 
 | dc_mean_tt, dc_mean: 256-cycle mean error at half scale (extracted int1) | 1 % FS at tt, 2 % FS at every corner | 0.00 | 0.00 | 0.00 | met | modulator_dc (T) |
 | supply_current (extracted int1) | 500 nA at tt | 437.5 | (298.2, no limit) | (897.0, no limit) | met | modulator_dc (T) |
 | model_agreement: model against transistors, same 256 cycles | 1 % FS | 0.78 | 0.00 | 0.00 | met | modulator_dc (T) |
-| int1_settling: 200 mV step to 1 mV (extracted) | 7 µs | 4.31 | 5.83 | 2.73 | met | int1_step (T) |
+| int1_settling: 200 mV step to 1 mV of its value at the end of phase 2 (extracted) | 7 µs | 4.31 | 5.83 | 2.73 | met | int1_step (T) |
 | ota_gain, worst of stages and phases (extracted) | 50 dB | 65.4 | 66.2 | 62.1 | met | ota_ac (T) |
 | ota_phase_margin, worst (extracted) | 60° | 75.8 | 75.6 | 76.7 | met | ota_ac (T) |
 | ota_cm_phase_margin, worst (extracted) | 60° | 82.9 | 82.1 | 80.4 | met | ota_ac (T) |
@@ -67,7 +67,7 @@ The slow corner is ss, 1.08 V, 0 °C with wcs passives, and the fast corner ff, 
 | comparator_resolve on 1 mV (project) | 100 ns | 1.13 | 2.08 | 0.76 | met | comparator_tran (T) |
 | comparator_decisions (project) | 0 errors | 0 | 0 | 0 | met | comparator_tran (T) |
 
-On the extraction the first integrator settles in 5.83 µs at the slow corner in signoff/fortrim.toml and 5.89 µs in signoff/int1.toml (Magic's netlist without joined fingers), a margin of 1.11 µs or 16 % of the 7 µs row at worst, against a design target of 10 % (run T). Each trim_search sample prints its drift, the offset at 0 °C and at 70 °C less that at 27 °C at the code found: on the extraction, from 27 °C to 70 °C it is -0.25 to -0.03 mV over the ten samples, within the ±0.4 mV design target, and from 27 °C to 0 °C -0.17 to +0.12 mV (run T; sample 3 has the worst temperature residual, 0.35 mV). The drift on the schematic, in copies of int1_offset at tt with only the temperature changed, was -0.21 to +0.12 mV from 27 °C to 70 °C over the ten seeds, since the sink boost devices are drawn at the minimum length (doc/failures.rst). offset_trimmed_stretch, a stretch goal that does not gate, is missed on sample 10 (0.234 mV against 0.2 mV): the model placed its code 0.130 mV from zero, and the transistors read 0.234 mV there. In signoff/int1.toml and signoff/ota.toml, the drawn cells pass drc, lvs and pex, int1_settling and ota_gain are met at every corner, and the layout fault trim_unit_wrong_bit is caught by lvs; both end in SIGNOFF PASS in run T.
+On the extraction the first integrator settles in 5.83 µs at the slow corner in signoff/fortrim.toml and 5.89 µs in signoff/int1.toml (Magic's netlist without joined fingers), run T. int1_step measures the 1 mV band around the differential output 100 ns before the end of phase 2, 7.71 µs after the kick, and not around the value that the step settles to, so the 1.11 µs left of the 7 µs row is a margin against that reference only. No run here measured the settling against the settled output. Each trim_search sample prints its drift, the offset at 0 °C and at 70 °C less that at 27 °C at the code found: on the extraction, from 27 °C to 70 °C it is -0.25 to -0.03 mV over the ten samples, within the ±0.4 mV design target, and from 27 °C to 0 °C -0.17 to +0.12 mV (run T; sample 3 has the worst temperature residual, 0.35 mV). The drift on the schematic, in copies of int1_offset at tt with only the temperature changed, was -0.21 to +0.12 mV from 27 °C to 70 °C over the ten seeds, since the sink boost devices are drawn at the minimum length (doc/failures.rst). offset_trimmed_stretch, a stretch goal that does not gate, is missed on sample 10 (0.234 mV against 0.2 mV): the model placed its code 0.130 mV from zero, and the transistors read 0.234 mV there. In signoff/int1.toml and signoff/ota.toml, the drawn cells pass drc, lvs and pex, int1_settling and ota_gain are met at every corner, and the layout fault trim_unit_wrong_bit is caught by lvs; both end in SIGNOFF PASS in run T.
 
 ## Run time
 
