@@ -78,13 +78,14 @@ The budgets are CPU time on one thread: modulator_dc at most 40 minutes a corner
 | whole of CI | 75 min wall on 8 cores | 74 min wall, 418 CPU min | T |
 | whole of CI, again | 75 min wall on 8 cores | 90 min wall, 535 CPU min; the same figures and verdicts as run T, with every bench 20 to 55 % slower (modulator_dc 97.3 min at worst, trim_search 19.0 min a seed) | U |
 | whole of CI, a third time | 75 min wall on 8 cores | 76 min wall, 431.5 CPU min; the same figures and verdicts as run T (modulator_dc 75.5 to 79.9 min a corner with its block runs, int1_offset 86 to 161 s a seed, trim_search 11.2 to 12.7 min a seed, int1_step 3.19 min at worst in signoff/int1.toml) | V |
+| whole of CI, a fourth time | 75 min wall on 8 cores | 84 min wall, 468.8 CPU min; the same figures and verdicts as run T (modulator_dc 83.1 to 87.4 min a corner with its block runs, int1_offset 117 to 176 s a seed, trim_search 10.9 to 15.0 min a seed, int1_step 3.54 min at worst in signoff/int1.toml) | W |
 | modulator_dc, a corner | 40 min, and 8 min more for its block runs | 65.8 to 70.4 min for the transistor deck on the joined extraction (ngspice's analysis time), about 7.4 min for the block runs, 77.8 min for the worst corner in all; 225.8 min for the three corners | T |
 | int1_offset, a seed | 90 s | 86 to 174 s on the extraction (28.0 CPU min for 11 runs) | T |
 | int1_step, a corner | 3 min | 73 to 151 s a run in signoff/fortrim.toml (23 runs, 33.7 CPU min); 3.44 min at worst in signoff/int1.toml, which runs Magic's netlist without joined fingers | T |
 | trim_search, a seed | 10 min | 10.8 to 12.3 min (113.9 CPU min for 10 seeds) | T |
 | model_sndr, slow corner | | 5.1 min, nearly all of it block runs | T |
 
-Run U is the whole of CI once more, on commit bf361db, which differs from run T only in documents, the plot target and a test; it took 90 minutes on the same machine. Run V, on commit b45600f, which differs from run U only in documents, took 76 minutes. The 75 minutes are therefore not held: the three runs took 74, 90 and 76 minutes. In run T the whole of CI is within its 75 minutes, by one minute, and modulator_dc, int1_offset, trim_search and int1_step in signoff/int1.toml are over their budgets; runtime_budget in signoff/pending holds them. modulator_dc's transistor deck sets CI's wall time. Since run S (108 min wall, modulator_dc 93.2 to 99.4 min a corner) two changes cut it: the extracted fingers of each device are joined into one instance (`make extract`, fortrim/fingers.py), which took a 24-cycle copy of the deck at tt from 306 s to 243 s at the same number of iterations, and the deck starts from its operating point on a steady supply with 16 settling cycles in place of a supply ramp and 64 (doc/failures.rst). The earlier attempts are recorded there too: a shorter deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) that stopped in CI, a 100 ns breakpoint span, vntol and chgtol settings that gave no gain, and the default trtol, which saves 21 % of the CPU time but only with a guard against the runaway Newton iterate inside ngspice (tools/newton_reset.c, a diagnostic that CI does not use). About 89 % of the modulator's time is the PSP model's evaluation, about 4,500 Newton iterations a clock cycle in run T. The CPU times of run T were taken with all eight cores busy: the same 24-cycle copy run alone, before the common-mode sense gained its source diodes, took about 9.9 s a cycle at tt and at the slow corner, against 14.9 s a cycle for the 272 cycles of run T, and int1_offset took 60 to 78 s a seed alone. int1_offset and trim_search, whose runs are the same int1 deck, follow the extraction's cost, and each trim_search seed runs that deck seven times. A machine 1.5 times slower than this one would take about 111 minutes, inside CI's 120.
+Run U is the whole of CI once more, on commit bf361db, which differs from run T only in documents, the plot target and a test; it took 90 minutes on the same machine. Runs V and W, on commits b45600f and 3de6ebf, which differ from run U only in documents, took 76 and 84 minutes. The 75 minutes are therefore not held: the four runs took 74, 90, 76 and 84 minutes. In run T the whole of CI is within its 75 minutes, by one minute, and modulator_dc, int1_offset, trim_search and int1_step in signoff/int1.toml are over their budgets; runtime_budget in signoff/pending holds them. modulator_dc's transistor deck sets CI's wall time. Since run S (108 min wall, modulator_dc 93.2 to 99.4 min a corner) two changes cut it: the extracted fingers of each device are joined into one instance (`make extract`, fortrim/fingers.py), which took a 24-cycle copy of the deck at tt from 306 s to 243 s at the same number of iterations, and the deck starts from its operating point on a steady supply with 16 settling cycles in place of a supply ramp and 64 (doc/failures.rst). The earlier attempts are recorded there too: a shorter deck (40 settling cycles, a 300 ns largest step, edge breakpoints and a pivot threshold of 0.1) that stopped in CI, a 100 ns breakpoint span, vntol and chgtol settings that gave no gain, and the default trtol, which saves 21 % of the CPU time but only with a guard against the runaway Newton iterate inside ngspice (tools/newton_reset.c, a diagnostic that CI does not use). About 89 % of the modulator's time is the PSP model's evaluation, about 4,500 Newton iterations a clock cycle in run T. The CPU times of run T were taken with all eight cores busy: the same 24-cycle copy run alone, before the common-mode sense gained its source diodes, took about 9.9 s a cycle at tt and at the slow corner, against 14.9 s a cycle for the 272 cycles of run T, and int1_offset took 60 to 78 s a seed alone. int1_offset and trim_search, whose runs are the same int1 deck, follow the extraction's cost, and each trim_search seed runs that deck seven times. A machine 1.5 times slower than this one would take about 111 minutes, inside CI's 120.
 
 ## Commands
 
